@@ -1,0 +1,1 @@
+"""Measurements of the tisra-sigma benches, run as signoff post scripts."""

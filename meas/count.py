@@ -1,0 +1,116 @@
+"""Count bench: ones counts of the sequencer's windows, checked against y counted from the waveforms."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from meas import wrdata
+from meas.wave import falling_edges, mean, rising_edges, value_at
+
+FIRST_COUNTED = 3      # posedges after the one that drops mod_rst
+WINDOW = 128
+COUNT_BITS = [f"v(count{bit})" for bit in range(7, -1, -1)]
+WIN_BITS = ["v(win1)", "v(win0)"]
+
+
+def bits_at(time, data, names, when, threshold):
+    value = 0
+    for name in names:
+        value = 2 * value + (value_at(time, wrdata.column(data, name), when) > threshold)
+    return value
+
+
+def windows(data, inputs):
+    """One dict a window that the sequencer reported with valid.
+
+    inputs maps a window number to its input u (full scale = 1). Each window's y is counted
+    over the 128 posedges that start 3 posedges after the one at which mod_rst was dropped.
+    """
+    time = wrdata.column(data, "time")
+    threshold = wrdata.column(data, "v(vddd)")[-1] / 2
+    if threshold <= 0.2:
+        raise wrdata.DataError(f"vddd is {2 * threshold:g} V at the end of the record")
+    clock = rising_edges(time, wrdata.column(data, "v(clk)"), threshold)
+    if len(clock) < WINDOW + FIRST_COUNTED + 2:
+        raise wrdata.DataError(f"only {len(clock)} clock edges in the record")
+    releases = falling_edges(time, wrdata.column(data, "v(mod_rst)"), threshold)
+    y = wrdata.column(data, "v(yd)")
+    valid = wrdata.column(data, "v(valid)")
+    supply = wrdata.column(data, "i(vsupply)")
+
+    results = []
+    previous_valid = False
+    for index, edge in enumerate(clock):
+        now_valid = value_at(time, valid, edge) > threshold
+        if now_valid and not previous_valid:
+            results.append(_window(time, data, clock, index, releases, y, supply, threshold, inputs))
+        previous_valid = now_valid
+    if not results:
+        raise wrdata.DataError("the sequencer reported no window (valid never rose)")
+    return results
+
+
+def _window(time, data, clock, index, releases, y, supply, threshold, inputs):
+    edge = clock[index]
+    reported = bits_at(time, data, COUNT_BITS, edge, threshold)
+    number = bits_at(time, data, WIN_BITS, edge, threshold)
+    if number not in inputs:
+        raise wrdata.DataError(f"window {number} has no input given")
+    before = [release for release in releases if release < edge]
+    if not before:
+        raise wrdata.DataError(f"window {number}: no mod_rst release before its valid")
+    release = before[-1]
+    dropped = max(i for i, clock_edge in enumerate(clock) if clock_edge <= release)
+    first = dropped + FIRST_COUNTED
+    last = first + WINDOW - 1
+    if last >= index:
+        raise wrdata.DataError(f"window {number}: valid came before its 128th decision")
+    ones = sum(value_at(time, y, clock[k]) > threshold for k in range(first, last + 1))
+    current = mean(time, supply, clock[first], clock[last])
+    ideal = 64 * (1 + inputs[number])
+    return {
+        "window": number,
+        "count": reported,
+        "counted": ones,
+        "ideal": ideal,
+        "error": reported - ideal,
+        "idd_ua": -current * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/count.txt)")
+    parser.add_argument("--input", action="append", default=[], metavar="WIN=U",
+                        help="input of a window as a share of full scale, e.g. 3=0.25")
+    parser.add_argument("--windows", type=int, required=True, help="windows the run must report")
+    args = parser.parse_args(argv)
+    inputs = {0: 0.0, 1: 0.5, 2: -0.5}
+    for item in args.input:
+        number, value = item.split("=")
+        inputs[int(number)] = float(value)
+    path = args.data or Path(os.environ["SIGNOFF_DIR"]) / "count.txt"
+
+    results = windows(wrdata.read(path), inputs)
+    failed = False
+    for result in results:
+        print(f"window {result['window']}: sequencer count {result['count']}, counted in ngspice "
+              f"{result['counted']}, ideal {result['ideal']:g}")
+        if result["count"] != result["counted"]:
+            print(f"error: window {result['window']}: the sequencer's count differs from y counted in ngspice")
+            failed = True
+    if sorted(result["window"] for result in results) != list(range(args.windows)):
+        print(f"error: windows reported {[r['window'] for r in results]}, expected 0..{args.windows - 1}")
+        failed = True
+    if failed:
+        return 1
+    for result in results:
+        print(f"err_counts = {result['error']:g}")
+    shorted = [result for result in results if result["window"] == 0]
+    print(f"idd_ua = {shorted[0]['idd_ua']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

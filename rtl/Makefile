@@ -1,0 +1,15 @@
+# Sequencer for ngspice's d_cosim (Icarus)
+ROOT := $(abspath ..)
+BUILD := $(ROOT)/build/rtl
+VVP := $(BUILD)/tisra_seq_cosim.vvp
+
+.PHONY: all clean
+
+all: $(VVP)
+
+$(VVP): tisra_seq_cosim.sv tisra_seq.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -s tisra_seq_cosim -o $@ tisra_seq_cosim.sv tisra_seq.sv
+
+clean:
+	rm -f $(VVP)

@@ -1,0 +1,44 @@
+* Beta-multiplier bias with start-up, PMOS current outputs
+
+.subckt bias ibias1 ibias2 vdd vss
+
+* NMOS pair 1:8 in weak inversion, dV = n VT ln 8 across R
+XM1 nb nb vss vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM2A pb nb rs vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM2B pb nb rs vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM2C pb nb rs vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM2D pb nb rs vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM2E pb nb rs vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM2F pb nb rs vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM2G pb nb rs vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XM2H pb nb rs vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+
+* R about 65 kohm for 1 uA; rppd carries most of it because rhigh's -2300 ppm/K
+* and 25 % corner spread add to the VT slope of the current
+XRH rs rm vss rhigh w=1u l=10u
+XRP rm vss vss rppd w=0.5u l=98u
+
+* PMOS mirror, unit 2u/4u = 0.5 uA
+XP1A pb pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP1B pb pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP2A nb pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP2B nb pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ibias1: 4 units, 2 uA
+XO1A ibias1 pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XO1B ibias1 pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XO1C ibias1 pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XO1D ibias1 pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ibias2: 1 unit, 0.5 uA
+XO2A ibias2 pb vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* start-up: st high while nb is low, pulls pb down
+* pull-up about 0.1 uA: four long PMOS in series
+XS1A s1 vss vdd vdd sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS1B s2 vss s1 vdd sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS1C s3 vss s2 vdd sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS1D st vss s3 vdd sg13_hv_pmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2 pb st vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS3 st nb vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends bias

@@ -1,0 +1,65 @@
+"""Synthetic wrdata records with known answers for the measurement tests."""
+
+PERIOD = 4e-6
+EDGE = 5e-9
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    with open(path, "w") as out:
+        out.write(" ".join(names) + "\n")
+        for row in rows:
+            out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e-6):
+    """A count-bench record.
+
+    windows: list of dicts with keys release (posedge index k at which mod_rst is dropped),
+    ones (set of posedge indices at which y is high), number, count (what the sequencer reports),
+    valid (posedge index after which valid is high for one clock).
+    Digital outputs change `late` after a posedge; y is sampled at the posedges.
+    """
+    clocks = clocks or max(window["valid"] for window in windows) + 4
+    high_y = set().union(*(window["ones"] for window in windows))
+    times, columns = [], {name: [] for name in
+                          ["v(clk)", "v(vddd)", "v(mod_rst)", "v(yd)", "v(valid)",
+                           *[f"v(count{bit})" for bit in range(7, -1, -1)], "v(win1)", "v(win0)",
+                           "i(vsupply)"]}
+
+    def state(k):
+        """Outputs held from just after posedge k to just after posedge k+1."""
+        rst = any(w["release"] - 8 <= k < w["release"] for w in windows)
+        shown = [w for w in windows if w["valid"] <= k]
+        last = shown[-1] if shown else {"count": 0, "number": 0}
+        valid = any(w["valid"] == k for w in windows)
+        return rst, valid, last["count"], last["number"]
+
+    for k in range(clocks):
+        start = k * PERIOD
+        points = [start - EDGE / 2, start + EDGE / 2, start + late, start + late + EDGE,
+                  start + PERIOD / 2 - EDGE / 2, start + PERIOD / 2 + EDGE / 2]
+        for when in points:
+            if when < 0:
+                continue
+            phase = when - start
+            clk = 1.0 if EDGE / 2 <= phase < PERIOD / 2 else 0.0
+            if phase < 0:
+                clk = 0.0
+            settled = phase >= late + EDGE
+            rst, valid, count, number = state(k if settled else k - 1)
+            # y as sampled at posedge k was set after posedge k-1
+            y = 1.0 if (k + (1 if phase >= late + EDGE else 0)) in high_y else 0.0
+            times.append(when)
+            columns["v(clk)"].append(clk * vddd)
+            columns["v(vddd)"].append(vddd)
+            columns["v(mod_rst)"].append(vddd if rst else 0.0)
+            columns["v(yd)"].append(vddd * y)
+            columns["v(valid)"].append(vddd if valid else 0.0)
+            for bit in range(8):
+                columns[f"v(count{bit})"].append(vddd * ((count >> bit) & 1))
+            columns["v(win1)"].append(vddd * ((number >> 1) & 1))
+            columns["v(win0)"].append(vddd * (number & 1))
+            columns["i(vsupply)"].append(-supply_ua * 1e-6)
+    write(path, {"time": times, **columns})
