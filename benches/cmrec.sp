@@ -3,21 +3,36 @@ cmrec: common-mode recovery of int1's n0 and vg nets from either rail after a st
 
 Vsupply vdd 0 {vdd}
 
-* clock stopped low (phi2) for 10 ms, then 2000 clocks; rst for the first 8 of them
-Vclk clk_s 0 PULSE(0 {vdd} 10m 5n 5n {2u-5n} 4u)
-Rclk clk_s clk 1k
-Vrst rst_s 0 PWL(0 {vdd} 10.03m {vdd} 10.03m 0)
-Rrst rst_s rst 1k
-Vtm tm_s 0 {vdd}
-Rtm tm_s tm0 1k
+* phases from the bench: stopped in phi2 for 10 ms, then 2000 clocks; rst_r for the first 8 of them
+Vph1 s_ph1 0 PULSE(0 {vdd} 10.000025m 5n 5n 1945n 4u)
+Rph1 s_ph1 ph1 300
+Vph1b s_ph1b 0 PULSE({vdd} 0 10.000025m 5n 5n 1945n 4u)
+Rph1b s_ph1b ph1b 300
+Vph1e s_ph1e 0 PULSE(0 {vdd} 10.000025m 5n 5n 1935n 4u)
+Rph1e s_ph1e ph1e 300
+Vph1eb s_ph1eb 0 PULSE({vdd} 0 10.000025m 5n 5n 1935n 4u)
+Rph1eb s_ph1eb ph1eb 300
+Vph2 s_ph2 0 PULSE({vdd} 0 10m 5n 5n 2020n 4u)
+Rph2 s_ph2 ph2 300
+Vph2b s_ph2b 0 PULSE(0 {vdd} 10m 5n 5n 2020n 4u)
+Rph2b s_ph2b ph2b 300
+Vph2e s_ph2e 0 PULSE({vdd} 0 9.99999m 5n 5n 2030n 4u)
+Rph2e s_ph2e ph2e 300
+Vph2eb s_ph2eb 0 PULSE(0 {vdd} 9.99999m 5n 5n 2030n 4u)
+Rph2eb s_ph2eb ph2eb 300
+Vrst s_rst 0 PWL(0 {vdd} 10.0315m {vdd} 10.03151m 0)
+Rrst s_rst rst_r 300
+Vrstb s_rstb 0 PWL(0 0 10.0315m 0 10.03151m {vdd})
+Rrstb s_rstb rst_rb 300
 
-* y = 1010..., changing in phi1
-Vy y_s 0 PULSE(0 {vdd} {10m+1u} 5n 5n {4u-5n} 8u)
-Vyb yb_s 0 PULSE({vdd} 0 {10m+1u} 5n 5n {4u-5n} 8u)
-Ry y_s y 1k
-Ryb yb_s yb 1k
+* y = 0110..., changing in phi1
+Vy y_s 0 PULSE(0 {vdd} 10.037m 5n 5n 7995n 16u)
+Ry y_s y 300
+Vyb yb_s 0 PULSE({vdd} 0 10.037m 5n 5n 7995n 16u)
+Ryb yb_s yb 300
+Vtm0 tm0_s 0 {vdd}
+Rtm0 tm0_s tm0 1k
 
-Xclk clk rst ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd 0 clkgen
 Xdiv q3 vcm q1 vdd 0 vcm_div
 Xbias ib_high ib_spare1 vdd 0 bias
 Xbias2 ib_low ib_spare2 vdd 0 bias
@@ -40,13 +55,13 @@ Cln ol_n 0 1p
 .ic v(xhigh.n0p)={vdd} v(xhigh.n0n)={vdd} v(xhigh.vgp)={vdd} v(xhigh.vgn)={vdd}
 .ic v(xlow.n0p)=0 v(xlow.n0n)=0 v(xlow.vgp)=0 v(xlow.vgn)=0
 
-.option method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(clk) v(vdd) v(xhigh.vgp) v(xhigh.vgn) v(xlow.vgp) v(xlow.vgn)
-tran 200n 18.1m 0 200n
+save v(ph2) v(vdd) v(xhigh.vgp) v(xhigh.vgn) v(xlow.vgp) v(xlow.vgn)
+tran 10n 18.004m 0 50n
 set wr_singlescale
 set wr_vecnames
-wrdata cmrec.txt v(clk) v(vdd) v(xhigh.vgp) v(xhigh.vgn) v(xlow.vgp) v(xlow.vgn)
+wrdata cmrec.txt v(ph2) v(vdd) v(xhigh.vgp) v(xhigh.vgn) v(xlow.vgp) v(xlow.vgn)
 .endc
 .end

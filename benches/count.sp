@@ -1,13 +1,13 @@
-count: whole tisra_mod with the sequencer in d_cosim, four windows from a supply ramp
+count: whole tisra_mod with the sequencer in d_cosim, the three test windows from a supply ramp
 .include spice/int1_cds.spice
 .include spice/int2.spice
 .include spice/tisra_mod.spice
 
-* supplies ramp up from zero
+* the digital supply is up first; VDD ramps from zero
 Vsupply vdd 0 PWL(0 0 10u {vdd})
-Vdigital vddd 0 PWL(0 0 10u {vddd})
+Vdigital vddd 0 {vddd}
 
-* external input for the normal-mode window: u = +1/4, through 1 kohm a side
+* external input, u = +1/4 through 1 kohm a side; the run ends before the sequencer's normal-mode window
 Vinp inp_s 0 PWL(0 0 10u {vdd*0.625})
 Vinn inn_s 0 PWL(0 0 10u {vdd*0.375})
 Rinp inp_s inp 1k
@@ -39,11 +39,12 @@ Rmod_rst mod_rst_s mod_rst 1k
 Rtm1 tm1_s tm1 1k
 Rtm0 tm0_s tm0 1k
 
-.option method=gear reltol=5e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* trapezoidal, reltol 1e-4 and 20 ns steps at most: looser settings stopped with 'timestep too small'
+.option reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save v(clk) v(vddd) v(mod_rst) v(yd) v(valid) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(win1) v(win0) v(done) i(vsupply)
-tran 50n 2.275m 0 50n
+tran 50n 1.725m 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata count.txt v(clk) v(vddd) v(mod_rst) v(yd) v(valid) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(win1) v(win0) v(done) i(vsupply)

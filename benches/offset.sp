@@ -9,7 +9,7 @@ tisra-sigma int1_cds input offset, both inputs to vcm, y = 0110 repeated
 .include spice/int1_cds.spice
 
 * supply ramp: the operating point at full supply fails at the fast corner
-Vdd vdd 0 PWL(0 0 0.5u {vdd})
+Vdd vdd 0 PWL(0 0 0.8u {vdd})
 
 * clock phases from 1 us, 4 us period, 45 ns non-overlap, early phases 10 ns ahead
 Vph1 s_ph1 0 PULSE(0 {vdd} 1025n 5n 5n 1945n 4u)
@@ -79,7 +79,7 @@ XCln lbn vcm cap_cmim w=25.8u l=25.8u
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(ph1) v(rst_r)
-tran 10n 127u 0 50n
+tran 10n 127u 0 10n
 let x1 = v(o1p) - v(o1n)
 let ph1 = v(ph1)
 let rst = v(rst_r)

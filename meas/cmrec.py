@@ -6,26 +6,28 @@ import sys
 from pathlib import Path
 
 from meas import wrdata
-from meas.wave import rising_edges, value_at
+from meas.wave import falling_edges, value_at
 
-LEAD = 50e-9          # sample this long before clk rises, at the end of phi2
+LEAD = 50e-9          # sample this long before phi2 ends
 LIMIT = 0.05          # V
 
 
 def errors(data, first_plus, first_minus):
     """Input common-mode error against VDD/2 at the end of every phi2 of the running clock."""
     time = wrdata.column(data, "time")
-    clock = wrdata.column(data, "v(clk)")
+    phase = wrdata.column(data, "v(ph2)")
     supply = wrdata.column(data, "v(vdd)")
     plus, minus = wrdata.column(data, first_plus), wrdata.column(data, first_minus)
-    edges = rising_edges(time, clock, supply[-1] / 2)
-    if len(edges) < 3:
-        raise wrdata.DataError(f"only {len(edges)} clock edges in the record")
+    edges = falling_edges(time, phase, supply[-1] / 2)
     result = []
-    for edge in edges[1:]:
+    for edge in edges:
         when = edge - LEAD
+        if when < time[0]:
+            continue
         common = (value_at(time, plus, when) + value_at(time, minus, when)) / 2
         result.append(common - value_at(time, supply, when) / 2)
+    if len(result) < 2:
+        raise wrdata.DataError(f"phi2 ended only {len(result)} times in the record")
     return result
 
 

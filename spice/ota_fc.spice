@@ -12,27 +12,27 @@ xcmfb outp outn cmc ibias vcm ph1 ph1b ph2 ph2b vdd vss ota_fc_cmfb
 XM0 ibias ibias vss vss sg13_hv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * tail: 10 x ibias, gm/ID 10
-XMT tail ibias vss vss sg13_hv_nmos w=30u l=2u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+XMT tail ibias vss vss sg13_hv_nmos w=30u l=2u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
 
 * input pair: gm/ID 15 at 10 uA for gm and offset
-XM1 fn inp tail vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XM2 fp inn tail vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XM1 fn inp tail vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XM2 fp inn tail vss sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * folding sources: tail/2 + 8 uA, gm/ID 7.5 to keep their noise low
-XMP1 fp vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMP2 fn vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMP1 fp vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMP2 fn vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * PMOS cascodes: 8 uA, gm/ID 13.5, fold pole far above GBW
-XMPC1 outp vbpc fp vdd sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMPC2 outn vbpc fn vdd sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMPC1 outp vbpc fp vdd sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMPC2 outn vbpc fn vdd sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * NMOS cascodes: 8 uA, gm/ID 15
-XMNC1 outp vbnc np vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMNC2 outn vbnc nn vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMNC1 outp vbnc np vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMNC2 outn vbnc nn vss sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * sinks under CMFB: gm/ID 10, same density as XM0, so cmc rests near ibias
-XMN1 np cmc vss vss sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMN2 nn cmc vss vss sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMN1 np cmc vss vss sg13_hv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMN2 nn cmc vss vss sg13_hv_nmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * folding-source gate: 2 uA at the density of XMP1
 XMB1 vbp ibias vss vss sg13_hv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -48,7 +48,8 @@ XMB6 vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u 
 
 * cmc keeper: the SC CMFB leaves cmc without a DC path, so a replica-biased
 * weak-inversion NMOS ties it to ibias (about 1 Gohm, >> 10 Mohm of the SC banks)
-XMB7 vk vbp vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB7A vk7 vbp vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB7B vk vbp vk7 vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKD vk vk ibias vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMK cmc vk ibias vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ota_fc_core

@@ -1,11 +1,9 @@
 ls_up, clkgen, cmp_sa and ls_dn: release latency and y during reset
 * cells: ls_up clkgen cmp_sa ls_dn
-.options method=trap reltol=1e-4
+.options method=gear reltol=1e-4
 
-* Gear integration stopped here with "timestep too small" at clkd, in the supply ramp at
-* fs_cold and right after a clk edge at fast and ss_hot; trapezoidal runs at every corner.
-Vdd vdd 0 PWL(0 0 0.9u {vdd})
-Vddd vddd 0 PWL(0 0 0.9u {vddd})
+Vdd vdd 0 PWL(0 0 0.5u {vdd})
+Vddd vddd 0 PWL(0 0 0.5u {vddd})
 Vss vss 0 0
 
 * sequencer side: posedge n of clk at 1 us + n * 4 us, mod_rst dropped 50 ns after posedge 5
@@ -47,7 +45,9 @@ Cyd yd 0 20f
 .control
 set num_threads=1
 save v(vdd) v(vddd) v(clkd) v(rstd) v(rst_r) v(phc) v(ph2) v(y) v(yd)
-tran 1n 34u
+* Without a 2 ns step limit the run stopped with "timestep too small" (reported at clkd)
+* at some corners, once in the supply ramp and otherwise just as the comparator decided.
+tran 1n 34u 0 2n
 let vdd_final = v(vdd)[length(v(vdd))-1]
 let vddd_final = v(vddd)[length(v(vddd))-1]
 let vh = vdd_final/2

@@ -22,6 +22,15 @@ the turn-off NMOS was widened to 10/1 µm.
 loop a zero at DC, so its phase read +86° at 100 Hz. `meas/pm.py` now references the phase at the peak of
 |T| and counts a phase lead at the crossing the same as a lag.
 
+**Devices were drawn outside the kit's size range.** The first OTA had single fingers up to 40 µm wide, and
+the start-up pull-up and the CMFB keeper's replica used PMOS of L = 100 µm and 20 µm, beyond the kit's
+10 µm limits on finger width and length for the `sg13_hv` devices. In the count bench's supply ramp the
+node between two of the 100 µm start-up devices ran to −8.7 V, which no real node can do. Wide devices are
+now split into fingers of at most 10 µm (with the kit's junction areas for that finger count), the keeper
+replica is two 0.5/10 µm PMOS in series, and the start-up pull-up is eight 0.3/10 µm PMOS in series, which
+keeps the core current at the first cut's values (1.06 µA at tt, 0.70 µA at slow, 1.52 µA at fast, from
+the startup bench).
+
 ## Integrators
 
 **The integrator benches had no operating point.** The OTA inputs and the capacitor plates have no DC path,
@@ -41,11 +50,49 @@ feeds y = 0110, whose x1 averages zero, and takes four-clock means.
 small" unless `trtol=1` was set, and then one run took about 5 minutes, about 7 hours for the 90 runs. The
 offset and settle benches drive the phases from bench sources with 5 ns edges through a source resistance.
 
+## Clocks, comparator and level shifters
+
+**The clkgen delays came out too long** (26 ns of early-phase lead and a 68 ns gap). The second stages of
+the delay cells had L = 2 µm and loaded the RC node. They are L = 1 µm now, with smaller cmim (5 µm and
+10 µm squares); the lead is 11.6 ns and the gap 37.5 ns at tt.
+
+**The comparator strobed once at the release of reset.** The latch that holds phc off was transparent in
+ϕ2, and ϕ2 is still high for about 11 ns after clk rises, so it caught rst_r falling. rst_r is now retimed
+at clk falling first and passed through that latch in ϕ2.
+
+**phc glitched at every ϕ2 after release.** Taken from the loaded ph2 output, the hold-off latch could
+release before ph2 crossed the NOR's threshold. The latch is now opened from ph2 buffered by two inverters.
+
+**y reached the sequencer 19.8 ns after clk at the fast corner,** below its 20 ns minimum input delay, and
+phc rose about 1 ns before ph2 reached 10 %. A 10 ns delay cell in the phc path moved y to 25 to 47 ns.
+
+**The comparator repeated its last decision at ±1 mV.** The SR latch's NAND inputs loaded the StrongARM
+outputs with a gate capacitance that depended on the latch state. Each output now has two buffer inverters.
+
+**rst_r was released while ϕ2 was still on** (2.6 ns after clk rose, about 10 ns before ϕ2 opened). The
+release flop is clocked by the internal ph1, so rst_r falls 0.2 to 0.6 ns after ph1 rises.
+
 ## Whole modulator
 
-**The whole-modulator transient stopped during the supply ramp.** At VDD of about 0.8 to 0.9 V the count
-bench stopped with "timestep too small" at every time step, with reltol of 1e-3 and default abstol and
-vntol. Removing int1_cds made it pass, so it is a convergence failure of the int1 loop while its devices
-turn on. The count bench runs with reltol = 5e-4, abstol = 1e-10 and vntol = 1e-5, which passes the ramp
-and takes about 800 time points a clock, against about 1400 with reltol = 1e-4. A maximum step of 100 ns
-stopped at the first clock edge, so the bench keeps 50 ns.
+**The count bench drove the modulator's inputs above its supplies.** The d_cosim bridges drive a fixed
+{vddd}, so with vddd ramping together with VDD, mod_rst stood at 1.2 V while vddd was still far below it.
+The digital supply is now up from the start and only VDD ramps.
+
+**The whole-modulator transient stopped with "timestep too small".** Runs of the count bench stopped in the
+supply ramp (VDD near 0.8 to 1 V) and at clock edges 50 to 150 µs into the run, with ngspice cutting its step
+below 1e-19 s. Which edge failed moved with every change of options, ramp or bench loading, and the offset
+bench showed the same in one or two of 30 mismatch runs. Two causes were found and fixed (the out-of-range
+start-up devices above, and the bench inputs above the supply); the rest is not understood yet. The count
+bench now runs trapezoidal integration with reltol = 1e-4 and a 20 ns step limit, the offset bench a 10 ns
+step limit; in trial runs these passed the edges where the looser settings stopped. Gear integration,
+reltol up to 1e-3, `cshunt`, larger bench capacitances and reading the tester's clock at its source were
+tried and did not remove the stops. The cost is run time: the count bench takes over an hour of one core at
+tt, so it stops after the three test windows.
+
+## Open
+
+**The first integrator's OTA runs open loop in the non-overlap gap.** The Chold plates leave vg when ph1
+falls, so between the phases the OTA has no feedback and x1 moves by about 0.6 V before ϕ2 closes Cint1.
+Settling at the end of ϕ2 is unaffected (the settle bench takes its start 100 ns before ph2e rises), but
+int2 samples o1 on the same ph1 edge. No fix is made yet; a late copy of ϕ1 for the Chold switches, or early
+phases for int2's sampling switches, would remove the race.

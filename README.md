@@ -1,0 +1,128 @@
+# tisra-sigma
+
+tisra-sigma is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator
+for housekeeping measurements on a power-management chip. It runs from a 3.0 to 3.6 V supply over
+−40 to 85 C on IHP SG13G2 (`sg13_hv` MOS, `cap_cmim`, `rhigh`), at a 250 kHz clock with a 1 kHz band
+(OSR 125). Full scale is a differential input equal to VDD, so the ones density is (1 + Vdiff/VDD)/2 and
+every code is ratiometric. The first integrator uses correlated double sampling, and there is no buffered
+common-mode reference: VDD and ground are the only low-impedance references, and vcm comes from a
+high-impedance `rhigh` divider decoupled by `cap_cmim`. A production test mode and a SystemVerilog
+sequencer count ones over fixed windows for the tester.
+
+```
+ inp,inn ─►┌────────┐ vip,vin ┌──────────────┐ o1p,o1n ┌─────────┐ o2p,o2n ┌────────┐ yc ┌──────┐ y
+ q3,vcm,q1►│testmux │────────►│ int1_cds     │────────►│ int2    │────────►│ cmp_sa │───►│ls_dn │───► tisra_seq
+           └───▲────┘         │ ota_fc + CDS │         │ ota_fc  │         │ + SR   │    └──────┘    (vddd):
+               │ tm[1:0]      │ dac1b        │◄── yc ──│ dac1b   │◄── yc ──┤ latch  │                steps tm,
+ ┌─────────┐ q1,vcm,q3        └──────▲───────┘         └────▲────┘         └───▲────┘                mod_rst,
+ │ vcm_div │── vcm (CMFB, CDS and top-plate reference) ─────┘                  │                     counts y
+ └─────────┘  ┌──────┐ ibias1, ibias2 ─► ota_fc ×2   ┌────────┐ ph1, ph1e, ph2, ph2e, phc, rst_r (+ bars)
+              │ bias │                               │ clkgen │◄── ls_up ×4 ◄── clk, rst, tm0, tm1 (vddd)
+              └──────┘                               └────────┘
+```
+
+## Results
+
+Every figure below is from the schematic: first-cut transistors with junction areas and estimated wire
+loads, nothing extracted yet. The runs were made with `signoff sim signoff/tisra_sigma.toml BENCH --corner C` on the
+first cut as committed; CI repeats every row with `signoff run`, whose report (build/signoff/tisra_sigma/report.json)
+is the record. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
+
+| row | limit | figure | corners | view | run |
+|---|---|---|---|---|---|
+| offset (mean ± 3σ, 30 samples) | ±0.5 mV | see CI; trial runs: ±0.19 mV tt, ±0.15 mV slow, ±0.25 mV fast | tt, slow, fast | schematic | `signoff sim … offset --samples 30` |
+| pm_int1 (each phase) | ≥ 55° | 88.1° tt, 88.2° slow, 88.2° fast (ϕ2; ϕ1 above 99°) | tt, slow, fast | schematic | `signoff sim … pm1` |
+| settling | ≤ 0.05 % | 2.7e-6 % tt, 3.8e-6 % slow, 4.6e-5 % fast | tt, slow, fast | schematic | `signoff sim … settle` |
+| count_tt | ±2 counts | see CI | tt | schematic | `signoff sim … count --corner tt` |
+| count | ±3 counts | see CI; slow and fast are pending | tt, slow, fast | schematic | `signoff sim … count` |
+| idd | ≤ 100 µA at tt | see CI | tt | schematic | `signoff sim … count --corner tt` |
+| sndr_model | ≥ 76 dB at slow | not built: the model comes next | slow | model | none |
+| model_agree | ±2 counts | not built | all | model | none |
+| snr_peak (stretch) | ≥ 80 dB | not built | all | model | none |
+| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | `signoff sim … noise` |
+| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast | tt, slow, fast | schematic | `signoff sim … pm2` |
+| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | `signoff sim … pmcm` |
+| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | `signoff sim … startup` |
+| seq_bench, seq_reset | 0 | not built | tt | RTL | none |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, 0 | not built | tt | routed | none |
+
+## Two commands on a fresh machine
+
+The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45,
+Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+    make main     # the whole modulator in test mode at typical: prints the counts of the three test windows
+    make test     # the measurement tests (pytest)
+
+`make main` takes about an hour and a quarter of one core: it is the count bench under `signoff sim` at the
+typical corner. The sign-off itself is `make signoff` (or `.ci/run`, which CI calls on a clean clone).
+Only a last line of SIGNOFF PASS is signed off. While rows of the specification stand in
+`signoff/pending`, the verdict is SIGNOFF OPEN.
+
+## How it works
+
+One period is 4 µs. While `clk` is high the circuit is in ϕ1: the first integrator samples the input on
+Cin1 against vcm, discharges Cfb1 to vcm, and stores its OTA's input offset on Ccds; its output is held by
+Chold3 and Chold4 between the OTA output and input. In ϕ2 (`clk` low) the charges of Cin1 and Cfb1 move
+into Cint1 through a summing node n0 = vcm + vg(ϕ2) − vg(ϕ1), so the offset and 1/f noise of the OTA cancel.
+The second integrator samples o1 in ϕ1 and transfers in ϕ2. The comparator strobes when ϕ2 ends, and its
+SR latch holds y through the next ϕ2. Both DACs switch the bottom plates of their Cfb to VDD or ground by
+y in ϕ2. y = 1 means that x2 ≥ 0, which on average means inp > inn.
+
+| coefficient | value | capacitors |
+|---|---|---|
+| a1 = b1 (int1) | 0.2 | Cin1 = Cfb1 = 4 Cu = 1 pF, Cint1 = 20 Cu = 5 pF (Cu = 250 fF) |
+| c2 (int2) | 0.625 | Cin2 = 1.0 pF, Cint2 = 1.6 pF |
+| b2 (int2) | 0.25 | Cfb2 = 0.4 pF |
+
+`rst` from the sequencer is taken by clkgen at a falling edge of `clk` and released as `rst_r` at the next
+rising edge. While `rst_r` is high both integrating capacitors are shorted and the comparator holds y = 0.
+If the sequencer drops `mod_rst` at posedge k, the first decision is strobed at posedge k+2 and the
+sequencer counts the y it samples at posedges k+3 to k+130.
+
+### Ports of tisra_mod
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V analog supply and ground |
+| vddd | supply | 1.08 to 1.32 V supply of the sequencer and of the low side of the level shifters |
+| inp, inn | in | differential input, full scale ±VDD |
+| clk | in | 250 kHz clock at vddd levels |
+| rst | in | modulator reset at vddd levels (the sequencer's mod_rst) |
+| tm0, tm1 | in | test mode at vddd levels |
+| y | out | decision at vddd levels |
+
+| tm1 tm0 | input |
+|---|---|
+| 00 | inp, inn (normal mode) |
+| 01 | both inputs at vcm (u = 0) |
+| 10 | q3, q1 of the divider (u = +½) |
+| 11 | q1, q3 (u = −½) |
+
+### The sequencer
+
+`rtl/tisra_seq.sv` runs on vddd. After `rst_n` it holds the modulator in reset for 8 clocks and then
+lets it run in normal mode (tm = 00). A rising edge of `start` runs four windows: tm = 01, 10, 11 and 00.
+Each window holds `mod_rst` for 8 clocks, counts y over the 128 decisions from posedge k+3, and presents
+`count` and `win` with a one-clock `valid`. After the fourth window `done` is set and the modulator keeps
+running in normal mode.
+
+## Repository
+
+| folder | content |
+|---|---|
+| `spice/` | one block a file: ota_fc, bias, int1_cds, int2, dac1b, vcm_div, testmux, cmp_sa, clkgen, ls_up, ls_dn, tisra_mod |
+| `sizing/` | gm/ID sweeps of `sg13_hv_nmos` and `sg13_hv_pmos` and the OTA and bias sizing (`make sizing`) |
+| `benches/` | one plain ngspice deck a row of the specification, and `benches/blocks/` for block decks run by hand |
+| `meas/` | the measurements that the benches' post scripts run, with their tests in `tests/` |
+| `rtl/` | the sequencer and its d_cosim wrapper |
+| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
+| `docs/` | the review table (`review.md`) and the design failures met (`failures.md`) |
+
+## Status
+
+This is the first cut: every block is first-cut transistors with estimated wire loads, simulated as
+schematic. `signoff/pending` lists each row that is not met or not built yet, and each part of the
+specification still to come (the model, the sequencer bench and flow, the layout of the int1 core, the
+remaining faults, the crossings and the datasheet). `docs/review.md` holds the review table and
+`docs/failures.md` each design failure met so far.
