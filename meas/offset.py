@@ -5,38 +5,13 @@ import sys
 from pathlib import Path
 
 from meas import wrdata
+from meas.wave import falling_edges, rising_edges, value_at
 from meas.wrdata import DataError
 
 CINT_OVER_CIN = 5.0        # Cint1 = 20 Cu, Cin1 = 4 Cu
 SAMPLE_DELAY = 1.75e-6     # after the rising edge of ph1, late in the held phase
 FIRST, LAST = 4, 20        # cycles after release whose means are compared
 PERIOD = 4                 # clocks of the DAC pattern 0110, over which x1 returns
-
-
-def crossings(time, values, level, rising):
-    """Times where values cross level, linearly interpolated."""
-    found = []
-    for i in range(1, len(time)):
-        a, b = values[i - 1], values[i]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            found.append(time[i - 1] + (level - a) / (b - a) * (time[i] - time[i - 1]))
-    return found
-
-
-def value_at(time, values, when):
-    if not time[0] <= when <= time[-1]:
-        raise DataError(f"no data at t = {when:.4g} s")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    if span <= 0:
-        return values[low]
-    return values[low] + (when - time[low]) / span * (values[high] - values[low])
 
 
 def samples(data):
@@ -48,12 +23,12 @@ def samples(data):
     level = max(ph1) / 2
     if level < 0.5:
         raise DataError("ph1 never goes high")
-    releases = crossings(time, rst, max(rst) / 2, rising=False)
+    releases = falling_edges(time, rst, max(rst) / 2)
     if not releases:
         raise DataError("rst_r is never released")
     release = releases[0]
-    rises = [t for t in crossings(time, ph1, level, rising=True) if t >= release - 100e-9]
-    falls = crossings(time, ph1, level, rising=False)
+    rises = [t for t in rising_edges(time, ph1, level) if t >= release - 100e-9]
+    falls = falling_edges(time, ph1, level)
     result = []
     for rise in rises:
         when = rise + SAMPLE_DELAY

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from meas import wrdata
-from meas.offset import crossings, value_at
+from meas.wave import falling_edges, rising_edges, value_at
 from meas.wrdata import DataError
 
 GUARD = 10e-9        # before the falling edge of ph2e, which opens first
@@ -16,16 +16,16 @@ MIN_RATIO = 5        # copy b's phi2 must be this much longer than copy a's
 
 def first_transfer(time, rst, ph2e):
     """Rising and falling time of the first ph2e after the release of rst_r."""
-    releases = crossings(time, rst, max(rst) / 2, rising=False)
+    releases = falling_edges(time, rst, max(rst) / 2)
     if not releases:
         raise DataError("rst_r is never released")
     level = max(ph2e) / 2
     if level < 0.5:
         raise DataError("ph2e never goes high")
-    rises = [t for t in crossings(time, ph2e, level, rising=True) if t > releases[0]]
+    rises = [t for t in rising_edges(time, ph2e, level) if t > releases[0]]
     if not rises:
         raise DataError("no phi2 after release")
-    falls = [t for t in crossings(time, ph2e, level, rising=False) if t > rises[0]]
+    falls = [t for t in falling_edges(time, ph2e, level) if t > rises[0]]
     if not falls:
         raise DataError("the phi2 after release never ends")
     return rises[0], falls[0]
