@@ -24,37 +24,37 @@ sequencer count ones over fixed windows for the tester.
 ## Results
 
 Every figure below is from the schematic: first-cut transistors with junction areas and estimated wire
-loads, nothing extracted yet. The runs were made with `signoff sim signoff/tisra_sigma.toml BENCH --corner C` on the
-first cut as committed; CI repeats every row with `signoff run`, whose report (build/signoff/tisra_sigma/report.json)
-is the record. Rows that are not met, or not built yet, stand in `signoff/pending` with their reasons.
+loads, nothing extracted yet. The figures come from `signoff run`, run by `.ci/run` on a clean clone of
+commit 3740784. CI repeats every row, and its report (build/signoff/tisra_sigma/report.json) is the record.
+Each row that is not met or not built yet stands in `signoff/pending` with its reason.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| offset (mean ± 3σ, 30 samples) | ±0.5 mV | see CI; trial runs: ±0.19 mV tt, ±0.15 mV slow, ±0.25 mV fast | tt, slow, fast | schematic | `signoff sim … offset --samples 30` |
-| pm_int1 (each phase) | ≥ 55° | 88.1° tt, 88.2° slow, 88.2° fast (ϕ2; ϕ1 above 99°) | tt, slow, fast | schematic | `signoff sim … pm1` |
-| settling | ≤ 0.05 % | 2.7e-6 % tt, 3.8e-6 % slow, 4.6e-5 % fast | tt, slow, fast | schematic | `signoff sim … settle` |
-| count_tt | ±2 counts | see CI | tt | schematic | `signoff sim … count --corner tt` |
-| count | ±3 counts | see CI; slow and fast are pending | tt, slow, fast | schematic | `signoff sim … count` |
-| idd | ≤ 100 µA at tt | see CI | tt | schematic | `signoff sim … count --corner tt` |
+| offset (mean ± 3σ, 30 samples) | ±0.5 mV | −0.16 to +0.15 mV tt, −0.12 to +0.12 mV slow, −0.25 to +0.24 mV fast | tt, slow, fast | schematic | `signoff run` |
+| pm_int1 (each phase) | ≥ 55° | 88.1° tt, 88.2° slow, 88.2° fast (ϕ2; ϕ1 above 99°) | tt, slow, fast | schematic | `signoff run` |
+| settling | ≤ 0.05 % | 2.7e-6 % tt, 3.8e-6 % slow, 4.6e-5 % fast | tt, slow, fast | schematic | `signoff run` |
+| count_tt | ±2 counts | not measured yet: the run needs over 80 minutes of one core and is capped at 60 in CI | tt | schematic | `signoff run` |
+| count | ±3 counts | not measured yet (capped at tt and slow, ngspice stops in the ramp at fast) | tt, slow, fast | schematic | `signoff run` |
+| idd | ≤ 100 µA at tt | not measured yet (same run as count_tt) | tt | schematic | `signoff run` |
 | sndr_model | ≥ 76 dB at slow | not built: the model comes next | slow | model | none |
 | model_agree | ±2 counts | not built | all | model | none |
 | snr_peak (stretch) | ≥ 80 dB | not built | all | model | none |
-| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | `signoff sim … noise` |
-| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast | tt, slow, fast | schematic | `signoff sim … pm2` |
-| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | `signoff sim … pmcm` |
-| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | `signoff sim … startup` |
+| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | `signoff run` |
+| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast | tt, slow, fast | schematic | `signoff run` |
+| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | `signoff run` |
+| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | `signoff run` |
 | seq_bench, seq_reset | 0 | not built | tt | RTL | none |
 | flow_setup, flow_hold, flow_drc | ≥ 0 ns, 0 | not built | tt | routed | none |
 
 ## Two commands on a fresh machine
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45,
-Icarus Verilog, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`.
+Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
     make main     # the whole modulator in test mode at typical: prints the counts of the three test windows
     make test     # the measurement tests (pytest)
 
-`make main` takes about an hour and a quarter of one core: it is the count bench under `signoff sim` at the
+`make main` takes over an hour and a quarter of one core: it is the count bench under `signoff sim` at the
 typical corner. The sign-off itself is `make signoff` (or `.ci/run`, which CI calls on a clean clone).
 Only a last line of SIGNOFF PASS is signed off. While rows of the specification stand in
 `signoff/pending`, the verdict is SIGNOFF OPEN.

@@ -86,8 +86,9 @@ start-up devices above, and the bench inputs above the supply); the rest is not 
 bench now runs trapezoidal integration with reltol = 1e-4 and a 20 ns step limit, the offset bench a 10 ns
 step limit; in trial runs these passed the edges where the looser settings stopped. Gear integration,
 reltol up to 1e-3, `cshunt`, larger bench capacitances and reading the tester's clock at its source were
-tried and did not remove the stops. The cost is run time: the count bench takes over an hour of one core at
-tt, so it stops after the three test windows.
+tried and did not remove the stops. The cost is run time: the count bench takes over 80 minutes of one core at
+tt even after it was cut to the three test windows, so in CI its run is capped at 60 minutes and gives no
+figure yet.
 
 ## Open
 
