@@ -79,12 +79,20 @@ def _window(time, data, clock, index, releases, y, supply, threshold, inputs):
     }
 
 
+def selected_window(data):
+    """The window the deck asked for, written as the voltage of v(wsel)."""
+    level = wrdata.column(data, "v(wsel)")[-1]
+    number = round(level)
+    if abs(level - number) > 0.01 or number not in (0, 1, 2, 3):
+        raise wrdata.DataError(f"v(wsel) = {level:g} names no window")
+    return number
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/count.txt)")
     parser.add_argument("--input", action="append", default=[], metavar="WIN=U",
                         help="input of a window as a share of full scale, e.g. 3=0.25")
-    parser.add_argument("--windows", type=int, required=True, help="windows the run must report")
     args = parser.parse_args(argv)
     inputs = {0: 0.0, 1: 0.5, 2: -0.5}
     for item in args.input:
@@ -92,7 +100,9 @@ def main(argv=None):
         inputs[int(number)] = float(value)
     path = args.data or Path(os.environ["SIGNOFF_DIR"]) / "count.txt"
 
-    results = windows(wrdata.read(path), inputs)
+    data = wrdata.read(path)
+    asked = selected_window(data)
+    results = windows(data, inputs)
     failed = False
     for result in results:
         print(f"window {result['window']}: sequencer count {result['count']}, counted in ngspice "
@@ -100,15 +110,14 @@ def main(argv=None):
         if result["count"] != result["counted"]:
             print(f"error: window {result['window']}: the sequencer's count differs from y counted in ngspice")
             failed = True
-    if sorted(result["window"] for result in results) != list(range(args.windows)):
-        print(f"error: windows reported {[r['window'] for r in results]}, expected 0..{args.windows - 1}")
+    if [result["window"] for result in results] != [asked]:
+        print(f"error: windows reported {[r['window'] for r in results]}, the run asked for window {asked}")
         failed = True
     if failed:
         return 1
-    for result in results:
-        print(f"err_counts = {result['error']:g}")
-    shorted = [result for result in results if result["window"] == 0]
-    print(f"idd_ua = {shorted[0]['idd_ua']:.3f}")
+    result, = results
+    print(f"err_counts = {result['error']:g}")
+    print(f"idd_ua = {result['idd_ua']:.3f}")
     return 0
 
 

@@ -4,12 +4,15 @@
 // normal input); each window resets the modulator for 8 clocks, skips the two decisions
 // that the retimed release and the first strobe take, and counts the ones of the next 128.
 // Every result is presented on count and win with a one-clock valid pulse.
+// A tester may begin the sequence at a later window: start reads first, and the windows
+// from first to 3 then run in the same order, with the same latency and counting.
 `timescale 1ns / 1ps
 
 module tisra_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic [1:0] first,    // window that start begins with (0 in production use)
     input  logic       y,
     output logic       mod_rst,
     output logic [1:0] tm,
@@ -134,8 +137,8 @@ module tisra_seq (
           if (begin_sequence) begin
             measuring <= 1'b1;
             done      <= 1'b0;
-            window    <= 2'd0;
-            tm        <= window_tm(2'd0);
+            window    <= first;
+            tm        <= window_tm(first);
             mod_rst   <= 1'b1;
             state     <= Hold;
           end

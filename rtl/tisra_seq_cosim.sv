@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module tisra_seq_cosim (
-    input  logic [3:0]  i,  // {rst_n, start, y, clk}
+    input  logic [5:0]  i,  // {rst_n, start, first[1:0], y, clk}
     output logic [14:0] o   // {mod_rst, tm[1:0], count[7:0], win[1:0], valid, done}
 );
 
@@ -15,8 +15,9 @@ module tisra_seq_cosim (
 
   tisra_seq sequencer (
       .clk    (i[0]),
-      .rst_n  (i[3]),
-      .start  (i[2]),
+      .rst_n  (i[5]),
+      .start  (i[4]),
+      .first  (i[3:2]),
       .y      (i[1]),
       .mod_rst(mod_rst),
       .tm     (tm),

@@ -29,25 +29,16 @@ XMpb m2 b m1 vdd sg13_hv_pmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u p
 XMpc y c m2 vdd sg13_hv_pmos w=2.4u l=0.45u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 .ends clkgen_nor3
 
-* early-phase lead, falling edge delayed about 10 ns
-.subckt clkgen_dlye a y vdd vss
-XMn1 m a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* long pull-up sets the delay
-XMp1 m a vdd vdd sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC1 m vss cap_cmim w=5u l=5u
-* long L limits crowbar current on the slow ramp
-XMn2 y m vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp2 y m vdd vdd sg13_hv_pmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-.ends clkgen_dlye
-
-* non-overlap gap, falling edge delayed about 30 ns
-.subckt clkgen_dlyn a y vdd vss
-XMn1 m a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp1 m a vdd vdd sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC1 m vss cap_cmim w=10u l=10u
-XMn2 y m vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMp2 y m vdd vdd sg13_hv_pmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-.ends clkgen_dlyn
+* delay cell, non-inverting, both edges about 5 ns later
+* Long-channel inverters make the delay: no slow RC ramp drives a gate, each edge is
+* about 4 ns, and the delay follows the process little (mobility only, no threshold).
+.subckt clkgen_dly a y vdd vss
+* 4u channels: about 2.6 ns a stage into the next stage's gate
+XMn1 m a vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp1 m a vdd vdd sg13_hv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMn2 y m vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp2 y m vdd vdd sg13_hv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+.ends clkgen_dly
 
 * static latch, transparent while en is high
 .subckt clkgen_latch d en enb q vdd vss
@@ -59,7 +50,12 @@ XMn2 q enb x vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 XMp2 q en x vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends clkgen_latch
 
-.subckt clkgen clk rst ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd vss
+.subckt clkgen clk rst ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd vss
+* Each phase has three falling edges, about 5 ns apart: early (e), main, late (l).
+* They rise together. The early phase frees n0 first, the main phase the Chold
+* switches, the late phase int1's input and DAC switches, so n0, then vg, then the
+* bottom plates are frozen. The other side starts 10 ns after the late phase is off.
+
 * clock input
 Xic0 clk cb vdd vss clkgen_inv
 Xic1 cb c vdd vss clkgen_inv
@@ -71,26 +67,34 @@ Xs2 c f1 s2 vdd vss clkgen_nor2
 * phase 1
 Xe1a s1 e1n vdd vss clkgen_inv
 Xe1b e1n e1 vdd vss clkgen_inv
-Xd1 s1 s1d vdd vss clkgen_dlye
+Xd1 s1 s1d vdd vss clkgen_dly
+Xd1l s1d s1dd vdd vss clkgen_dly
 Xl1a s1 s1d l1n vdd vss clkgen_nor2
 Xl1b l1n l1 vdd vss clkgen_inv
+Xk1a s1 s1dd k1n vdd vss clkgen_nor2
+Xk1b k1n k1 vdd vss clkgen_inv
 Xo1e e1n ph1e vdd vss clkgen_drv
 Xo1eb e1 ph1eb vdd vss clkgen_drv
 Xo1 l1n ph1 vdd vss clkgen_drv
 Xo1b l1 ph1b vdd vss clkgen_drv
-Xf1 ph1 f1 vdd vss clkgen_dlyn
+Xo1l k1n ph1l vdd vss clkgen_drv
+Xo1lb k1 ph1lb vdd vss clkgen_drv
+* the gap is timed from the loaded late phase
+Xf1a ph1l f1a vdd vss clkgen_dly
+Xf1b f1a f1 vdd vss clkgen_dly
 
-* phase 2
+* phase 2 (no late phase: nothing in phase 2 needs it)
 Xe2a s2 e2n vdd vss clkgen_inv
 Xe2b e2n e2 vdd vss clkgen_inv
-Xd2 s2 s2d vdd vss clkgen_dlye
+Xd2 s2 s2d vdd vss clkgen_dly
 Xl2a s2 s2d l2n vdd vss clkgen_nor2
 Xl2b l2n l2 vdd vss clkgen_inv
 Xo2e e2n ph2e vdd vss clkgen_drv
 Xo2eb e2 ph2eb vdd vss clkgen_drv
 Xo2 l2n ph2 vdd vss clkgen_drv
 Xo2b l2 ph2b vdd vss clkgen_drv
-Xf2 ph2 f2 vdd vss clkgen_dlyn
+Xf2a ph2 f2a vdd vss clkgen_dly
+Xf2b f2a f2 vdd vss clkgen_dly
 
 * reset retiming
 * rst is taken at clk falling; its release waits for phase 1 to begin, so the
@@ -117,7 +121,7 @@ Xp2b p2b p2d vdd vss clkgen_inv
 Xq rc p2d p2b rst_q vdd vss clkgen_latch
 Xpc ph2 rr rst_q pc0 vdd vss clkgen_nor3
 Xpc1 pc0 pc1 vdd vss clkgen_inv
-* about 10 ns after ph2 is off, which also keeps y at least 20 ns behind clk rising
-Xpc2 pc1 pc2 vdd vss clkgen_dlye
+* about 5 ns after ph2 is off, which keeps y about 20 ns behind clk rising
+Xpc2 pc1 pc2 vdd vss clkgen_dly
 Xpc3 pc2 phc vdd vss clkgen_inv
 .ends clkgen

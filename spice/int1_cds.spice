@@ -1,11 +1,12 @@
 * First integrator with correlated double sampling
-.subckt int1_cds vip vin y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ibias oap oan o1p o1n vdd vss
+.subckt int1_cds vip vin y yb ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ibias oap oan o1p o1n vdd vss
 
 * OTA: vgp is the inverting input of oap
 XOTA vgn vgp oap oan vcm ibias ph1 ph1b ph2 ph2b vdd vss ota_fc
 
 * DAC bottom plates: bp on the p half, so y = 1 lowers x1
-XDAC y yb ph1 ph1b ph2 ph2b vcm bp bn vdd vss dac1b
+* its phi1 switches open on the late phase, after vg is frozen
+XDAC y yb ph1l ph1lb ph2 ph2b vcm bp bn vdd vss dac1b
 
 * Cin1, 4 Cu a half
 XCinp1 n0p bip cap_cmim w=12.9u l=12.9u
@@ -97,12 +98,14 @@ XCh3n2 h3n o1n cap_cmim w=12.9u l=12.9u
 XCh4n1 h4n o1n cap_cmim w=12.9u l=12.9u
 XCh4n2 h4n o1n cap_cmim w=12.9u l=12.9u
 
-* Input sampling, phi1
-* 1u/2u: 5 kohm into 1 pF at mid-rail; its charge lands on a plate that floats in phi2
-XMns1p vip ph1 bip vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMps1p vip ph1b bip vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMns1n vin ph1 bin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMps1n vin ph1b bin vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Input sampling, late phi1
+* 1u/2u: 5 kohm into 1 pF at mid-rail; its charge lands on a plate that floats in phi2.
+* Late phase: n0 (ph1e) and vg (ph1) are frozen before these open, so their charge
+* injection moves only the bottom plates, which phi2 then drives.
+XMns1p vip ph1l bip vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps1p vip ph1lb bip vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMns1n vin ph1l bin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps1n vin ph1lb bin vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Cin bottom short, phi2
 XMns3 bip ph2 bin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

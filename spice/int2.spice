@@ -1,5 +1,5 @@
 * Second integrator
-.subckt int2 o1p o1n y yb ph1 ph1b ph2 ph2b rst_r rst_rb vcm ibias o2p o2n vdd vss
+.subckt int2 o1p o1n y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ibias o2p o2n vdd vss
 
 * OTA: vgp is the inverting input of o2p
 XOTA vgn vgp o2p o2n vcm ibias ph1 ph1b ph2 ph2b vdd vss ota_fc
@@ -55,17 +55,21 @@ XMps1n o1n ph1b bin vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68
 XMns3 bip ph2 bin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMps3 bip ph2b bin vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Top plates to vcm, phi1
-XMns2p tp ph1 vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMps2p tp ph1b vcm vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMns2n tn ph1 vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMps2n tn ph1b vcm vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Top plates to vcm, early phi1
+* Bottom-plate sampling: these open first, while int1 still holds o1 in closed loop
+* (its Chold feedback goes with ph1, 5 ns later), so the sample is taken here and
+* o1's movement after ph1 falls no longer reaches the charge on Cin2.
+XMns2p tp ph1e vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps2p tp ph1eb vcm vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMns2n tn ph1e vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps2n tn ph1eb vcm vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Top plates to vg, phi2
-XMns4p tp ph2 vgp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMps4p tp ph2b vgp vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMns4n tn ph2 vgn vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMps4n tn ph2b vgn vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Top plates to vg, early phi2
+* opens before the bottom plates (Cin2 short and DAC on ph2), for the same reason
+XMns4p tp ph2e vgp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps4p tp ph2eb vgp vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMns4n tn ph2e vgn vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMps4n tn ph2eb vgn vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Cint2 reset
 XMnrp vgp rst_r o2p vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

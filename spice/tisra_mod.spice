@@ -8,16 +8,16 @@ Xup_tm0 tm0 tm0_h vddd vdd vss ls_up
 Xup_tm1 tm1 tm1_h vddd vdd vss ls_up
 
 * clocks and references
-Xclk clk_h rst_h ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd vss clkgen
+Xclk clk_h rst_h ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd vss clkgen
 Xdiv q3 vcm q1 vdd vss vcm_div
 Xbias ibias1 ibias2 vdd vss bias
 
 * signal path
 Xmux inp inn q1 vcm q3 tm0_h tm1_h vip vin vdd vss testmux
 * the OTA outputs of int1 join its feedback-capacitor node here
-Xint1 vip vin yc ycb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ibias1 o1p o1n o1p o1n vdd vss
+Xint1 vip vin yc ycb ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ibias1 o1p o1n o1p o1n vdd vss
 + int1_cds
-Xint2 o1p o1n yc ycb ph1 ph1b ph2 ph2b rst_r rst_rb vcm ibias2 o2p o2n vdd vss int2
+Xint2 o1p o1n yc ycb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ibias2 o2p o2n vdd vss int2
 Xcmp o2p o2n phc rst_r yc ycb vdd vss cmp_sa
 Xdn yc y vddd vdd vss ls_dn
 
@@ -35,6 +35,8 @@ Cw_ph1 ph1 vss 50f
 Cw_ph1b ph1b vss 50f
 Cw_ph1e ph1e vss 50f
 Cw_ph1eb ph1eb vss 50f
+Cw_ph1l ph1l vss 50f
+Cw_ph1lb ph1lb vss 50f
 Cw_ph2 ph2 vss 50f
 Cw_ph2b ph2b vss 50f
 Cw_ph2e ph2e vss 50f

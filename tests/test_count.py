@@ -39,23 +39,67 @@ def test_window_starts_three_posedges_after_release(tmp_path):
 def test_mismatch_fails_the_run(tmp_path, capsys):
     path = tmp_path / "count.txt"
     records.count_record(path, [window(0, 10, range(13, 141, 2), reported=65)])
-    assert count.main(["--data", str(path), "--windows", "1"]) == 1
+    assert count.main(["--data", str(path)]) == 1
     assert "differs" in capsys.readouterr().out
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    path2 = tmp_path / "two.txt"
-    records.count_record(path2, [window(0, 10, range(13, 141, 2)), window(1, 160, range(163, 163 + 95))],
-                         supply_ua=42.0)
-    assert count.main(["--data", str(path2), "--windows", "2"]) == 0
+    path = tmp_path / "one.txt"
+    records.count_record(path, [window(1, 10, range(13, 13 + 95))], supply_ua=42.0)
+    assert count.main(["--data", str(path)]) == 0
     out = capsys.readouterr().out
-    assert "err_counts = 0\n" in out and "err_counts = -1\n" in out and "idd_ua = 42.000" in out
+    assert "err_counts = -1\n" in out and "idd_ua = 42.000" in out
+
+
+def test_normal_mode_input_sets_the_ideal(tmp_path, capsys):
+    # u = +1/4 wants 80 ones; 82 is +2, and the same record read as u = -1/4 is +34
+    path = tmp_path / "three.txt"
+    records.count_record(path, [window(3, 10, range(13, 13 + 82))])
+    assert count.main(["--data", str(path), "--input", "3=0.25"]) == 0
+    assert "err_counts = 2\n" in capsys.readouterr().out
+    assert count.main(["--data", str(path), "--input", "3=-0.25"]) == 0
+    assert "err_counts = 34\n" in capsys.readouterr().out
+
+
+def test_window_without_input_fails(tmp_path):
+    path = tmp_path / "three.txt"
+    records.count_record(path, [window(3, 10, range(13, 13 + 82))])
+    with pytest.raises(wrdata.DataError):
+        count.main(["--data", str(path)])
+
+
+def test_other_window_than_asked_fails(tmp_path, capsys):
+    path = tmp_path / "count.txt"
+    records.count_record(path, [window(2, 10, range(13, 141, 2))], asked=1)
+    assert count.main(["--data", str(path)]) == 1
+    assert "asked for window 1" in capsys.readouterr().out
+
+
+def test_two_windows_in_one_run_fail(tmp_path, capsys):
+    path = tmp_path / "count.txt"
+    records.count_record(path, [window(1, 10, range(13, 141, 2)), window(2, 160, range(163, 163 + 30))])
+    assert count.main(["--data", str(path)]) == 1
 
 
 def test_missing_window_fails(tmp_path):
+    # the asked window never reports: valid never rises
     path = tmp_path / "count.txt"
     records.count_record(path, [window(0, 10, range(13, 141, 2))])
-    assert count.main(["--data", str(path), "--windows", "4"]) == 1
+    text = path.read_text().splitlines()
+    column = text[0].split().index("v(valid)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "0"
+    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]))
+    with pytest.raises(wrdata.DataError):
+        count.main(["--data", str(path)])
+
+
+def test_garbled_window_selection_fails(tmp_path):
+    path = tmp_path / "count.txt"
+    records.count_record(path, [window(0, 10, range(13, 141, 2))], asked=0.5)
+    with pytest.raises(wrdata.DataError):
+        count.main(["--data", str(path)])
 
 
 def test_missing_column(tmp_path):

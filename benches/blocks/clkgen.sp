@@ -1,7 +1,8 @@
-clkgen: phases, early lead, non-overlap, reset retiming and supply current
+clkgen: phases, early lead, late lag, non-overlap, reset retiming and supply current
 * cells: clkgen
 
-.options method=gear reltol=1e-4
+* the count bench's integration settings, so that a stop shows here first
+.options reltol=1e-4
 * supply ramp, so the latches start from a defined state
 Vdd vdd 0 PWL(0 0 0.5u {vdd})
 Vss vss 0 0
@@ -9,10 +10,11 @@ Vss vss 0 0
 * clk from ls_up at VDD levels, rst from the sequencer a little after clk rising
 Vclk clks 0 PULSE(0 {vdd} 1u 5n 5n 1.995u 4u)
 Rclk clks clk 1k
-Vrst rsts 0 PWL(0 {vdd} 17.05u {vdd} 17.055u 0 33.05u 0 33.055u {vdd})
+* rst follows the supply up, so that no pin is driven above VDD
+Vrst rsts 0 PWL(0 0 0.5u {vdd} 17.05u {vdd} 17.055u 0 33.05u 0 33.055u {vdd})
 Rrst rsts rst 1k
 
-Xdut clk rst ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd vss clkgen
+Xdut clk rst ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd vss clkgen
 
 * switch gates and wire, every phase
 C1 ph1 0 450f
@@ -24,14 +26,17 @@ C6 ph2b 0 450f
 C7 ph2e 0 450f
 C8 ph2eb 0 450f
 C9 rst_r 0 450f
+C12 ph1l 0 450f
+C13 ph1lb 0 450f
 C10 rst_rb 0 450f
 * StrongARM clock gates
 C11 phc 0 30f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(rst) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(phc) v(rst_r) v(rst_rb) i(vdd)
-tran 1n 36u
+save v(vdd) v(clk) v(rst) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1l) v(ph1lb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(phc) v(rst_r) v(rst_rb) i(vdd)
+tran 50n 36u 0 20n
+rusage all
 let vdd_final = v(vdd)[length(v(vdd))-1]
 let vh = vdd_final/2
 let vl = vdd_final*0.1
@@ -47,6 +52,9 @@ meas tran t_phcr when v(phc)=vh rise=1 from=28.9u
 meas tran t_clkf when v(clk)=vh fall=1 from=30.9u
 meas tran t_ph1ef when v(ph1e)=vh fall=1 from=30.9u
 meas tran t_ph1f when v(ph1)=vh fall=1 from=30.9u
+meas tran t_ph1lf when v(ph1l)=vh fall=1 from=30.9u
+meas tran t_ph1lbr when v(ph1lb)=vh rise=1 from=30.9u
+meas tran t_ph1loff when v(ph1l)=vl fall=1 from=30.9u
 meas tran t_ph1br when v(ph1b)=vh rise=1 from=30.9u
 meas tran t_ph2er when v(ph2e)=vh rise=1 from=30.9u
 meas tran t_ph2r when v(ph2)=vh rise=1 from=30.9u
@@ -86,11 +94,13 @@ meas tran phc_max_end max v(phc) from=35.2u to=36u
 * supply current over two periods
 meas tran idd avg i(vdd) from=25u to=33u
 
-let gap12_ns = (t_ph2r - t_ph1f)*1e9
+let gap12_ns = (t_ph2r - t_ph1lf)*1e9
 let gap21_ns = (t_ph1r2 - t_ph2f2)*1e9
-let off12_ns = (t_ph2on - t_ph1off)*1e9
+let off12_ns = (t_ph2on - t_ph1loff)*1e9
 let off21_ns = (t_ph1on - t_ph2off)*1e9
 let lead1_ns = (t_ph1f - t_ph1ef)*1e9
+let lag1_ns = (t_ph1lf - t_ph1f)*1e9
+let ph1lb_skew_ns = (t_ph1lbr - t_ph1lf)*1e9
 let lead2_ns = (t_ph2f2 - t_ph2ef)*1e9
 let rise1_skew_ns = (t_ph1r - t_ph1er)*1e9
 let rise2_skew_ns = (t_ph2r - t_ph2er)*1e9
@@ -110,6 +120,8 @@ echo "gap21_ns = $&gap21_ns"
 echo "off12_ns = $&off12_ns"
 echo "off21_ns = $&off21_ns"
 echo "lead1_ns = $&lead1_ns"
+echo "lag1_ns = $&lag1_ns"
+echo "ph1lb_skew_ns = $&ph1lb_skew_ns"
 echo "lead2_ns = $&lead2_ns"
 echo "rise1_skew_ns = $&rise1_skew_ns"
 echo "rise2_skew_ns = $&rise2_skew_ns"
@@ -128,6 +140,6 @@ echo "edge_max_ns = $&edge_max_ns"
 echo "idd_ua = $&idd_ua"
 set wr_singlescale
 set wr_vecnames
-wrdata clkgen_waves.txt v(clk) v(rst) v(ph1) v(ph1e) v(ph2) v(ph2e) v(phc) v(rst_r)
+wrdata clkgen_waves.txt v(clk) v(rst) v(ph1) v(ph1e) v(ph1l) v(ph2) v(ph2e) v(phc) v(rst_r)
 .endc
 .end

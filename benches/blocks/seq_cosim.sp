@@ -36,9 +36,11 @@ Vy ys 0 PWL(
 Ry ys y 1k
 
 * sequencer
-aadc [rst_n start y clk] [rst_nd start_d y_d clk_d] seq_adc
+* first window 0: the production sequence
+Vfirst first 0 0
+aadc [rst_n start first first y clk] [rst_nd start_d first1_d first0_d y_d clk_d] seq_adc
 .model seq_adc adc_bridge in_low={vddd/2} in_high={vddd/2}
-aseq [rst_nd start_d y_d clk_d]
+aseq [rst_nd start_d first1_d first0_d y_d clk_d]
 + [mod_rst_d tm1_d tm0_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
 + win1_d win0_d valid_d done_d] seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tisra_seq_cosim.vvp"]

@@ -13,12 +13,13 @@ def write(path, columns):
             out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e-6):
+def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e-6, asked=None):
     """A count-bench record.
 
     windows: list of dicts with keys release (posedge index k at which mod_rst is dropped),
     ones (set of posedge indices at which y is high), number, count (what the sequencer reports),
-    valid (posedge index after which valid is high for one clock).
+    valid (posedge index after which valid is high for one clock). asked is the window the deck
+    selects (v(wsel)); by default the first window's number.
     Digital outputs change `late` after a posedge; y is sampled at the posedges.
     """
     clocks = clocks or max(window["valid"] for window in windows) + 4
@@ -26,7 +27,8 @@ def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e
     times, columns = [], {name: [] for name in
                           ["v(clk)", "v(vddd)", "v(mod_rst)", "v(yd)", "v(valid)",
                            *[f"v(count{bit})" for bit in range(7, -1, -1)], "v(win1)", "v(win0)",
-                           "i(vsupply)"]}
+                           "v(wsel)", "i(vsupply)"]}
+    asked = windows[0]["number"] if asked is None else asked
 
     def state(k):
         """Outputs held from just after posedge k to just after posedge k+1."""
@@ -61,5 +63,6 @@ def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e
                 columns[f"v(count{bit})"].append(vddd * ((count >> bit) & 1))
             columns["v(win1)"].append(vddd * ((number >> 1) & 1))
             columns["v(win0)"].append(vddd * (number & 1))
+            columns["v(wsel)"].append(float(asked))
             columns["i(vsupply)"].append(-supply_ua * 1e-6)
     write(path, {"time": times, **columns})
