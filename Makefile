@@ -2,9 +2,9 @@
 PYTHON ?= python3
 CONFIG := signoff/tisra_sigma.toml
 
-.PHONY: all rtl sizing test main signoff cm-recovery clean
+.PHONY: all rtl sizing layout test main signoff cm-recovery clean
 
-all: rtl
+all: rtl layout
 
 rtl:
 	$(MAKE) -C rtl
@@ -12,14 +12,18 @@ rtl:
 sizing:
 	$(MAKE) -C sizing
 
+# build/gds/int1_cds.gds, the drawn first integrator (signoff/int1_core.toml)
+layout:
+	$(MAKE) -C layout
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # the whole modulator in test mode at typical: prints the counts of the four windows
-main: rtl
+main: rtl layout
 	signoff sim $(CONFIG) count --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # DR-2: common-mode recovery of the first integrator from either rail after a stopped clock

@@ -1,6 +1,4 @@
 cmrec: common-mode recovery of int1's n0 and vg nets from either rail after a stopped clock
-.include spice/int1_cds.spice
-
 Vsupply vdd 0 {vdd}
 
 * phases from the bench: stopped in phi2 for 10 ms, then 2000 clocks; rst_r for the first 8 of them
@@ -8,6 +6,11 @@ Vph1 s_ph1 0 PULSE(0 {vdd} 10.000025m 5n 5n 1945n 4u)
 Rph1 s_ph1 ph1 300
 Vph1b s_ph1b 0 PULSE({vdd} 0 10.000025m 5n 5n 1945n 4u)
 Rph1b s_ph1b ph1b 300
+* late phase: rises with ph1, falls 5 ns after it and 45 ns before phi2 rises
+Vph1l s_ph1l 0 PULSE(0 {vdd} 10.000025m 5n 5n 1950n 4u)
+Rph1l s_ph1l ph1l 300
+Vph1lb s_ph1lb 0 PULSE({vdd} 0 10.000025m 5n 5n 1950n 4u)
+Rph1lb s_ph1lb ph1lb 300
 Vph1e s_ph1e 0 PULSE(0 {vdd} 10.000025m 5n 5n 1935n 4u)
 Rph1e s_ph1e ph1e 300
 Vph1eb s_ph1eb 0 PULSE({vdd} 0 10.000025m 5n 5n 1935n 4u)
@@ -42,10 +45,10 @@ Rspare2 ib_spare2 0 100k
 Xmux vcm vcm q1 vcm q3 tm0 0 vip vin vdd 0 testmux
 
 * one integrator started with n0 and vg at VDD, one at ground
-Xhigh vip vin y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ib_high oh_p oh_n oh_p oh_n vdd 0
-+ int1_cds
-Xlow vip vin y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ib_low ol_p ol_n ol_p ol_n vdd 0
-+ int1_cds
+Xhigh vip vin y yb ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ib_high oh_p oh_n
++ oh_p oh_n vdd 0 int1_cds
+Xlow vip vin y yb ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ib_low ol_p ol_n
++ ol_p ol_n vdd 0 int1_cds
 * int2's sampling capacitors stand in for its input
 Chp oh_p 0 1p
 Chn oh_n 0 1p

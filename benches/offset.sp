@@ -6,16 +6,20 @@ tisra-sigma int1_cds input offset, both inputs to vcm, y = 0110 repeated
 * +0.1 VDD, and the integrator's leak (about 2e-4 a clock at tt) read as
 * -0.37 mV of offset.
 
-.include spice/int1_cds.spice
-
 * supply ramp: the operating point at full supply fails at the fast corner
 Vdd vdd 0 PWL(0 0 0.8u {vdd})
 
-* clock phases from 1 us, 4 us period, 45 ns non-overlap, early phases 10 ns ahead
+* clock phases from 1 us, 4 us period, in clkgen's order: the early phases fall 10 ns
+* before ph1, the late phase 5 ns after it, and phi2 rises 45 ns after the late phase
+* falls (the non-overlap gap counts from ph1l); all phase-1 edges rise together
 Vph1 s_ph1 0 PULSE(0 {vdd} 1025n 5n 5n 1945n 4u)
 Rph1 s_ph1 ph1 300
 Vph1b s_ph1b 0 PULSE({vdd} 0 1025n 5n 5n 1945n 4u)
 Rph1b s_ph1b ph1b 300
+Vph1l s_ph1l 0 PULSE(0 {vdd} 1025n 5n 5n 1950n 4u)
+Rph1l s_ph1l ph1l 300
+Vph1lb s_ph1lb 0 PULSE({vdd} 0 1025n 5n 5n 1950n 4u)
+Rph1lb s_ph1lb ph1lb 300
 Vph1e s_ph1e 0 PULSE(0 {vdd} 1025n 5n 5n 1935n 4u)
 Rph1e s_ph1e ph1e 300
 Vph1eb s_ph1eb 0 PULSE({vdd} 0 1025n 5n 5n 1935n 4u)
@@ -54,8 +58,8 @@ Rinn inn_s inn 1k
 Xdiv q3 vcm q1 vdd 0 vcm_div
 Xbias ibias1 ibias2 vdd 0 bias
 Xmux inp inn q1 vcm q3 tm0 tm1 vip vin vdd 0 testmux
-Xint1 vip vin y yb ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ibias1 o1p o1n o1p o1n
-+ vdd 0 int1_cds
+Xint1 vip vin y yb ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb rst_r rst_rb vcm ibias1 o1p o1n
++ o1p o1n vdd 0 int1_cds
 
 * int2 input load: Cin2 sampled from o1 in phi1, its plates shorted in phi2
 XMlp1 o1p ph1 lbp 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -80,6 +84,7 @@ XCln lbn vcm cap_cmim w=25.8u l=25.8u
 set num_threads=1
 save v(o1p) v(o1n) v(ph1) v(rst_r)
 tran 10n 127u 0 10n
+rusage all
 let x1 = v(o1p) - v(o1n)
 let ph1 = v(ph1)
 let rst = v(rst_r)

@@ -148,19 +148,4 @@ XMprp intp rst_rb o1p vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 XMnrn intn rst_r o1n vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMprn intn rst_rb o1n vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire load estimate
-Cw_n0p n0p vss 10f
-Cw_n0n n0n vss 10f
-* wire load estimate
-Cw_vgp vgp vss 5f
-Cw_vgn vgn vss 5f
-* wire load estimate
-Cw_intp intp vss 5f
-Cw_intn intn vss 5f
-* wire load estimate
-Cw_bip bip vss 5f
-Cw_bin bin vss 5f
-* wire load estimate
-Cw_o1p o1p vss 20f
-Cw_o1n o1n vss 20f
 .ends int1_cds

@@ -1,9 +1,9 @@
-# Block benches of clkgen, cmp_sa, the level shifters and the sequencer, outside signoff
+# Block benches of clkgen, cmp_sa, the level shifters, int2's sampling (FC-2) and the sequencer, outside signoff
 ROOT := $(abspath ../..)
 RUNS ?= $(ROOT)/build/blocks
 CORNERS ?= tt slow fast
 CROSSINGS := sf_cold fs_cold ss_hot ff_hot_low
-DECKS := clkgen cmp_sa ls chain
+DECKS := clkgen cmp_sa ls chain int2_sample
 
 .PHONY: all crossings seq $(DECKS)
 

@@ -17,11 +17,13 @@ Crstd rstd 0 20f
 Xlc clkd clk vddd vdd vss ls_up
 Xlr rstd rst vddd vdd vss ls_up
 
-Xclk clk rst ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd vss clkgen
+Xclk clk rst ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b ph2e ph2eb phc rst_r rst_rb vdd vss clkgen
 C1 ph1 0 450f
 C2 ph1b 0 450f
 C3 ph1e 0 450f
 C4 ph1eb 0 450f
+C4l ph1l 0 450f
+C4lb ph1lb 0 450f
 C5 ph2 0 450f
 C6 ph2b 0 450f
 C7 ph2e 0 450f
