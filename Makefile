@@ -21,7 +21,7 @@ test: rtl
 
 # the whole modulator in test mode at typical: prints the counts of the four windows
 main: rtl layout
-	signoff sim $(CONFIG) count --corner tt
+	signoff sim $(CONFIG) count --corner tt -j 4
 
 signoff: rtl layout
 	signoff run $(CONFIG)

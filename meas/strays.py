@@ -9,6 +9,7 @@ count as the net. Prints the totals and, for each pair, dc_NAME_ff = C(p) - C(n)
     python3 -m meas.strays [build/extracted/int1_cds.spice]
 """
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -112,10 +113,16 @@ def report(path):
     return out
 
 
+def default_path():
+    """Inside a signoff run, the cells that the run simulated; else the netlist of `signoff extract`."""
+    run = os.environ.get("SIGNOFF_DIR")
+    return Path(run) / "cells.spice" if run else DEFAULT
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        print("\n".join(report(argv[0] if argv else DEFAULT)))
+        print("\n".join(report(argv[0] if argv else default_path())))
     except DataError as problem:
         print(f"strays: {problem}", file=sys.stderr)
         return 1

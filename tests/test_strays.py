@@ -86,3 +86,10 @@ def test_garbled_netlist_fails(tmp_path, text):
     with pytest.raises(DataError):
         strays.report(path)
     assert strays.main([str(path)]) == 1
+
+
+def test_signoff_run_reads_its_cells(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert strays.default_path() == tmp_path / "cells.spice"
+    # no cells.spice in the run folder: the measurement must fail, not pass silently
+    assert strays.main([]) == 1

@@ -16,56 +16,69 @@ sequencer count ones over fixed windows for the tester.
                │ tm[1:0]      │ dac1b        │◄── yc ──│ dac1b   │◄── yc ──┤ latch  │                steps tm,
  ┌─────────┐ q1,vcm,q3        └──────▲───────┘         └────▲────┘         └───▲────┘                mod_rst,
  │ vcm_div │── vcm (CMFB, CDS and top-plate reference) ─────┘                  │                     counts y
- └─────────┘  ┌──────┐ ibias1, ibias2 ─► ota_fc ×2   ┌────────┐ ph1, ph1e, ph2, ph2e, phc, rst_r (+ bars)
+ └─────────┘  ┌──────┐ ibias1, ibias2 ─► ota_fc ×2   ┌────────┐ ph1, ph1e, ph1l, ph2, ph2e, phc, rst_r (+ bars)
               │ bias │                               │ clkgen │◄── ls_up ×4 ◄── clk, rst, tm0, tm1 (vddd)
               └──────┘                               └────────┘
 ```
 
 ## Results
 
-Every figure below is from the schematic: first-cut transistors with junction areas and estimated wire
-loads, nothing extracted yet. The figures come from `signoff run`, run by `.ci/run` on a clean clone of
-commit 3740784. CI repeats every row, and its report (build/signoff/tisra_sigma/report.json) is the record.
-Each row that is not met or not built yet stands in `signoff/pending` with its reason.
+int1_cds, the CDS first integrator with its OTA and DAC switches, is drawn (`layout/int1_cds.py`,
+`docs/int1_cds_layout.png`, 149 × 267 µm) and passes DRC and LVS; every bench that holds it simulates its
+extracted netlist. The other blocks are schematics without wire loads. The figures below come from the runs
+named in the last column, made on this commit's circuits; CI's `signoff run` repeats every row, and its
+report (build/signoff/tisra_sigma/report.json) is the record. Each row that is not met or not built stands
+in `signoff/pending` with its reason.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| offset (mean ± 3σ, 30 samples) | ±0.5 mV | −0.16 to +0.15 mV tt, −0.12 to +0.12 mV slow, −0.25 to +0.24 mV fast | tt, slow, fast | schematic | `signoff run` |
-| pm_int1 (each phase) | ≥ 55° | 88.1° tt, 88.2° slow, 88.2° fast (ϕ2; ϕ1 above 99°) | tt, slow, fast | schematic | `signoff run` |
-| settling | ≤ 0.05 % | 2.7e-6 % tt, 3.8e-6 % slow, 4.6e-5 % fast | tt, slow, fast | schematic | `signoff run` |
-| count_tt | ±2 counts | not measured yet: the run needs over 80 minutes of one core and is capped at 60 in CI | tt | schematic | `signoff run` |
-| count | ±3 counts | not measured yet (capped at tt and slow, ngspice stops in the ramp at fast) | tt, slow, fast | schematic | `signoff run` |
-| idd | ≤ 100 µA at tt | not measured yet (same run as count_tt) | tt | schematic | `signoff run` |
+| offset (mean ± 3σ, 30 samples) | ±0.5 mV | −0.046 mV at tt without mismatch; the 30-sample figures are CI's | tt, slow, fast | extracted int1 core | `signoff sim ... offset --corner tt --samples 0`; `signoff run` |
+| pm_int1 (each phase, phases held) | ≥ 55° | 89.9° to 93.1° (ϕ2 lowest, at fast) | tt, slow, fast | extracted int1 core | `signoff run signoff/int1_core.toml` |
+| settling | ≤ 0.05 % | 3.5e-6 % tt, 7.9e-7 % slow, 5.0e-5 % fast | tt, slow, fast | schematic of int1_cds | `signoff sim ... settle` |
+| count_tt | ±2 counts | no figure: every window run stops with 'timestep too small' eleven clocks into its count | tt | extracted int1 core | `signoff sim ... count --at window=1` |
+| count | ±3 counts | no figure (as count_tt; slow and fast stop at the same clock) | tt, slow, fast | extracted int1 core | `signoff sim ... count` |
+| idd | ≤ 100 µA at tt | no figure (same runs) | tt | extracted int1 core | same |
 | sndr_model | ≥ 76 dB at slow | not built: the model comes next | slow | model | none |
 | model_agree | ±2 counts | not built | all | model | none |
 | snr_peak (stretch) | ≥ 80 dB | not built | all | model | none |
-| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | `signoff run` |
-| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast | tt, slow, fast | schematic | `signoff run` |
-| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | `signoff run` |
-| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | `signoff run` |
+| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | `signoff sim ... noise` |
+| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast | tt, slow, fast | schematic | `signoff sim ... pm2` |
+| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | `signoff sim ... pmcm` |
+| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | `signoff sim ... startup` |
 | seq_bench, seq_reset | 0 | not built | tt | RTL | none |
 | flow_setup, flow_hold, flow_drc | ≥ 0 ns, 0 | not built | tt | routed | none |
+
+Without a row: int1's transfer (`benches/int1tf.sp`, the late phase ph1l) gives a gain error of +0.051 % and
+a bow of 0.10 mV at the input at slow; int2's bottom-plate sampling takes under 1e-6 of o1's movement in the
+gap (`benches/blocks/int2_sample.sp`); the extracted core's p/n stray differences are below 0.07 fF on n0,
+vg, int and the Cin bottoms (`meas/strays.py`). The noise, pm2, pmcm, startup, settle and pm1 figures above
+were made before int1_cds got its layout key, on its schematic without wire loads.
 
 ## Two commands on a fresh machine
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45,
 Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-    make main     # the whole modulator in test mode at typical: prints the counts of the three test windows
+    make main     # the whole modulator at typical, its four windows side by side: prints their counts
     make test     # the measurement tests (pytest)
 
-`make main` takes over an hour and a quarter of one core: it is the count bench under `signoff sim` at the
-typical corner. The sign-off itself is `make signoff` (or `.ci/run`, which CI calls on a clean clone).
+`make main` builds the drawn int1 core (KLayout and gdstk) and runs the count bench under `signoff sim`
+at the typical corner, one run a window. As things stand each window run stops with 'timestep too small'
+about eleven clocks into its count and prints no count (docs/failures.md). The sign-off itself is `make signoff` (or `.ci/run`, which CI calls on a clean clone).
 Only a last line of SIGNOFF PASS is signed off. While rows of the specification stand in
 `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## How it works
 
-One period is 4 µs. While `clk` is high the circuit is in ϕ1: the first integrator samples the input on
+One period is 4 µs. Each phase has an early copy that falls about 6 ns before it, and ϕ1 a late copy
+(ph1l) that falls about 5 ns after it; ϕ2 begins about 14 ns after ph1l falls. While `clk` is high the
+circuit is in ϕ1: the first integrator samples the input on
 Cin1 against vcm, discharges Cfb1 to vcm, and stores its OTA's input offset on Ccds; its output is held by
 Chold3 and Chold4 between the OTA output and input. In ϕ2 (`clk` low) the charges of Cin1 and Cfb1 move
 into Cint1 through a summing node n0 = vcm + vg(ϕ2) − vg(ϕ1), so the offset and 1/f noise of the OTA cancel.
-The second integrator samples o1 in ϕ1 and transfers in ϕ2. The comparator strobes when ϕ2 ends, and its
+n0 is freed first (early ϕ1), then vg (the Chold switches, ϕ1), then the bottom plates (input and DAC
+switches, late ϕ1). The second integrator samples o1 on its bottom plates in ϕ1 (its top plates leave vcm
+on the early phase) and transfers in ϕ2. The comparator strobes when ϕ2 ends, and its
 SR latch holds y through the next ϕ2. Both DACs switch the bottom plates of their Cfb to VDD or ground by
 y in ϕ2. y = 1 means that x2 ≥ 0, which on average means inp > inn.
 
@@ -105,24 +118,27 @@ sequencer counts the y it samples at posedges k+3 to k+130.
 lets it run in normal mode (tm = 00). A rising edge of `start` runs four windows: tm = 01, 10, 11 and 00.
 Each window holds `mod_rst` for 8 clocks, counts y over the 128 decisions from posedge k+3, and presents
 `count` and `win` with a one-clock `valid`. After the fourth window `done` is set and the modulator keeps
-running in normal mode.
+running in normal mode. A tester may begin at a later window: `start` reads the input `first[1:0]`, and
+the windows from there to the fourth run in the same order with the same latency; the count bench uses it
+to run one window a simulation.
 
 ## Repository
 
 | folder | content |
 |---|---|
 | `spice/` | one block a file: ota_fc, bias, int1_cds, int2, dac1b, vcm_div, testmux, cmp_sa, clkgen, ls_up, ls_dn, tisra_mod |
+| `layout/` | the drawn int1 core: `int1_cds.py` places the kit's PCells (made by KLayout) and wires them with gdstk (`make layout`) |
 | `sizing/` | gm/ID sweeps of `sg13_hv_nmos` and `sg13_hv_pmos` and the OTA and bias sizing (`make sizing`) |
 | `benches/` | one plain ngspice deck a row of the specification, and `benches/blocks/` for block decks run by hand |
 | `meas/` | the measurements that the benches' post scripts run, with their tests in `tests/` |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `signoff/` | the configuration, the copy of the locked limits, and `pending` |
+| `signoff/` | the configurations (tisra_sigma: the rows; int1_core: the drawn core), the copies of the locked limits, and `pending` |
 | `docs/` | the review table (`review.md`) and the design failures met (`failures.md`) |
 
 ## Status
 
-This is the first cut: every block is first-cut transistors with estimated wire loads, simulated as
-schematic. `signoff/pending` lists each row that is not met or not built yet, and each part of the
-specification still to come (the model, the sequencer bench and flow, the layout of the int1 core, the
-remaining faults, the crossings and the datasheet). `docs/review.md` holds the review table and
-`docs/failures.md` each design failure met so far.
+int1_cds is drawn and signed off alone (`signoff/int1_core.toml`: DRC, LVS, pm_int1 on its extracted
+netlist); the other blocks are schematics. The whole-modulator count runs do not reach their counts yet
+(docs/failures.md). `signoff/pending` lists each row that is not met or not built, and each part of the
+specification still to come (the model, the sequencer bench and flow, two faults, the crossings and the
+datasheet). `docs/review.md` holds the review table and `docs/failures.md` each design failure met so far.

@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was made. All of
-them were found on the schematic.
+Each entry is a failure met while building the design, with its cause and the fix that was made. All of
+them were found on the schematic, except where an entry names the extracted layout.
 
 ## OTA and bias
 
@@ -54,7 +54,21 @@ offset and settle benches drive the phases from bench sources with 5 ns edges th
 
 **The clkgen delays came out too long** (26 ns of early-phase lead and a 68 ns gap). The second stages of
 the delay cells had L = 2 µm and loaded the RC node. They are L = 1 µm now, with smaller cmim (5 µm and
-10 µm squares); the lead is 11.6 ns and the gap 37.5 ns at tt.
+10 µm squares); the lead is 11.6 ns and the gap 37.5 ns at tt. (Superseded: the RC delay cells are gone, see
+the next entry.)
+
+**The clkgen's RC delay cells stopped the simulator.** Its block bench (trapezoidal, reltol 1e-4, 20 ns
+step limit) stopped with 'timestep too small' at 19.0 µs at tt, on the slow ramp of the first delay cell's RC
+node (a 6 µm-long PMOS charging a cmim for about 15 ns, starting at −0.14 V) into the next inverter. The
+step had grown to 7 to 16 ns on that ramp, and the stop came when the inverter switched; the PSP devices'
+internal nodes showed sign-alternating values in the last points. With an ideal capacitor in place of the
+cmim it stopped earlier (5.05 µs), so the cmim's series resistor is not the cause; a 2 ns step limit, a
+1 ns one, or the kit's relaxed tolerances with trapezoidal integration let it run. Fix: every delay is now
+a pair of long-channel inverters (0.5/4 µm and 1.5/4 µm, about 2.6 ns a stage, 4 ns edges), which drive
+no slow ramp into a gate and follow the process little. The same bench, now at the count bench's old
+settings, runs to its end at tt, slow and fast (25 to 32 s each): early lead 5.8 to 6.6 ns, late lag 4.8
+to 5.4 ns, gap from the late phase to the other phase 13.5 to 14.2 ns (10.3 to 11.3 ns between the 10 %
+points), edges at most 3.7 ns (`make -C benches/blocks clkgen`).
 
 **The comparator strobed once at the release of reset.** The latch that holds phc off was transparent in
 ϕ2, and ϕ2 is still high for about 11 ns after clk rises, so it caught rst_r falling. rst_r is now retimed
@@ -78,22 +92,86 @@ release flop is clocked by the internal ph1, so rst_r falls 0.2 to 0.6 ns after 
 {vddd}, so with vddd ramping together with VDD, mod_rst stood at 1.2 V while vddd was still far below it.
 The digital supply is now up from the start and only VDD ramps.
 
-**The whole-modulator transient stopped with "timestep too small".** Runs of the count bench stopped in the
-supply ramp (VDD near 0.8 to 1 V) and at clock edges 50 to 150 µs into the run, with ngspice cutting its step
-below 1e-19 s. Which edge failed moved with every change of options, ramp or bench loading, and the offset
-bench showed the same in one or two of 30 mismatch runs. Two causes were found and fixed (the out-of-range
-start-up devices above, and the bench inputs above the supply); the rest is not understood yet. The count
-bench now runs trapezoidal integration with reltol = 1e-4 and a 20 ns step limit, the offset bench a 10 ns
-step limit; in trial runs these passed the edges where the looser settings stopped. Gear integration,
-reltol up to 1e-3, `cshunt`, larger bench capacitances and reading the tester's clock at its source were
-tried and did not remove the stops. The cost is run time: the count bench takes over 80 minutes of one core at
-tt even after it was cut to the three test windows, so in CI its run is capped at 60 minutes and gives no
-figure yet.
+**The whole-modulator transient stopped with "timestep too small"** (not solved). The first cut's count run
+stopped in the supply ramp and at clock edges, and took over 80 minutes of one core at tt with a 20 ns step
+limit. Two causes were found then (out-of-range start-up devices, bench inputs above the supply), and the
+clkgen's RC delay cells were replaced (above). The count bench now runs one window a run (about 148 clocks,
+595 µs) from a 10 µs VDD ramp. What was measured on it since, each a run of benches/count.sp with the
+option named, from the kit's header at the corner:
 
-## Open
+- Trapezoidal, reltol 1e-4, 20 ns step limit (the first cut's recipe): runs, at about 1400 time points and
+  14 s of one core a clock (tt, 0 to 60 µs at all three corners), so about 35 minutes a window.
+- Every trtol above the 1 that ngspice sets for XSPICE devices (`set xtrtol=2, 3, 4, 7`), with trapezoidal
+  or gear integration, stopped: in the ramp (2.4 to 6 µs, VDD 0.8 to 1.3 V) or about 14 ns after a clock
+  edge. Saved waveforms put the ramp stops on slow events at low VDD (the clock level shifter's weak pull-up
+  ramping its node into the output inverter at VDD = 1.32 V, the comparator's and clkgen's latches drifting
+  in subthreshold at 0.5 V) and the edge stops on the main-phase NOR switching, with the step at 0.4 ns
+  while nodes moved 0.3 to 0.5 V a step.
+- Trapezoidal, reltol 1e-3 (trtol 1): about 610 points a clock; stops in the ramp at slow (3.6 µs) even
+  with a corner every 20 ns through the ramp. reltol 2e-3 and 3e-3, chgtol 3e-14 and 1e-13, and
+  vntol 5e-5 with abstol 1e-11 (the kit tracker's advice) stopped in the ramp or at a clock edge.
+- Gear, reltol 1e-3, trtol 1, no step limit but the 200 ns output step, and a corner every 20 ns through the
+  ramp: ran 0 to 110 µs at tt, slow and fast (and again with KLU, and with relaxed vntol and abstol), at
+  about 870 points and 9.5 s of one core a clock. Run to the end, it stopped at exactly 126 µs (posedge 31,
+  eleven clocks into the count) at tt window 1, slow window 2 and fast window 0 alike, and again with a 100
+  ns step limit, with tstep 100 ns, with KLU and with the clock shifted by 0.1 µs; with reltol 5e-4 and with
+  every vector saved it stopped at 138 µs (posedge 34); with a 50 ns or 20 ns step limit it stopped at 2.5
+  to 68 µs. The last accepted point before each of these stops sits on the clock edge after a quiet half
+  period of 200 ns steps, and ngspice cut the step to below 1e-18 s without converging. A clock made from a
+  smooth B-source (no breakpoints) stopped at 6 to 14 µs, and the modulator with its mode and reset from
+  plain sources instead of the sequencer stopped in the ramp (3.6 to 4.1 µs).
 
-**The first integrator's OTA runs open loop in the non-overlap gap.** The Chold plates leave vg when ph1
-falls, so between the phases the OTA has no feedback and x1 moves by about 0.6 V before ϕ2 closes Cint1.
-Settling at the end of ϕ2 is unaffected (the settle bench takes its start 100 ns before ph2e rises), but
-int2 samples o1 on the same ph1 edge. No fix is made yet; a late copy of ϕ1 for the Chold switches, or early
-phases for int2's sampling switches, would remove the race.
+None of these removes the stops without a step limit that makes a window cost more than 30 minutes of one
+core, so the count rows have no figure yet and stand in signoff/pending. The bench keeps the gear recipe,
+which runs furthest; the window runs in CI end at the stop. What is not yet known is why Newton fails at
+every step at that clock edge: the next step is to save every node around posedge 31 at tt and follow the
+PSP devices' internal nodes there.
+
+**int2 sampled o1 while int1 was open loop.** The first cut's int2 opened its top-plate switches on ph1,
+the same edge on which int1's OTA loses its Chold feedback and o1 starts to move, so int2's sample depended
+on which switch opened first. int2 now samples on the bottom plate: its top plates leave vcm on ph1e and vg
+on ph2e, before any bottom-plate switch opens. On `benches/blocks/int2_sample.sp` (o1 jumps 0.6 V 0.5 ns
+after ph1 falls; x2 step against a copy without the jump) the first cut's connection took 1.9e-4 to 8.8e-4
+of the jump into x2 and the new one under 1e-6, at tt, slow and fast.
+
+**int1's freezing order left bottom-plate charge on Ccds.** n0 freezes on ph1e, but vg stayed held until
+ph1, the edge on which the input and DAC ϕ1 switches also opened, so their charge moved n0 while vg was
+held and was stored on Ccds. The input and DAC ϕ1 switches now open on a late phase, ph1l, about 5 ns after
+ph1 (clkgen): n0, then vg, then the bottom plates. `benches/int1tf.sp` (int1_cds with int2 as load, phases
+from the transistor clkgen, seven input levels) gives a gain error of +0.051 % and a bow of 0.10 mV at the
+input at slow (+0.064 % and 0.13 mV at tt, +0.080 % and 0.19 mV at fast), against the −0.34 % and 1.4 mV
+estimated for the first cut's order.
+
+**The first transfer after a reset read Cint's reset charge.** In the ϕ1 right after a release, x1 still
+shows what Chold held, while Cint already carries the reset switch's charge (about 0.43 mV of x1 at tt), so
+a step measured from that reading gave a false 0.4 to 0.9 mV asymmetry per clock. The transfer bench leaves
+out the first transfer of each level.
+
+**The transfer bench stopped at reltol 1e-4.** With trapezoidal or gear integration at reltol 1e-4 and a
+20 ns step limit, `benches/int1tf.sp` stopped with 'timestep too small' 2 to 3 ns after clk fell at the
+first transfer after a release, where clkgen's c and cb switch and its strobe-retiming latch flips. At
+1e-4 the levels also scattered by about 0.1 mV of x1. The bench runs at reltol 1e-5 with clk driven
+directly, at all three corners.
+
+## Layout of the int1 core
+
+**The CMFB capacitors' top plates were open in LVS.** The TopMetal1 tab assumed the 12.9 µm PCell's 0.15 µm
+inset, but the 8 µm PCell insets 0.22 µm. The tabs now overlap the plate by 1 µm.
+
+**Ports were shorted in LVS** (ph1b with ph1e, ph1 with ph2, and others): Metal2 stubs from both device rows
+met at the same x in the channel between them. The PMOS row's pins now come down in Metal4.
+
+**DRC found off-grid shapes and 64 Metal3 spacing errors.** Computed offsets were on a 1 nm grid (now
+snapped to 10 nm), and the point where the drops change layer sat 0.055 µm from the top shield (moved up).
+
+**The first drawing's p/n strays differed.** n0p to n0n coupled 76 fF, intp and intn differed by 10.7 fF
+and bip and bin by 3.4 fF: the drops of both halves ran under each other's plates, p and n took separate
+tracks, and the device on the axis was off centre. The p and n nets of each pair now swap tracks at the
+axis between vdd shields, the axis device is centred, and the drops are ordered p first. The extracted
+differences are −0.05 fF (n0), +0.03 fF (vg), +0.002 fF (int) and +0.07 fF (Cin bottoms), from
+`python3 -m meas.strays` on the netlist of `signoff extract`.
+
+**The estimated wire loads were far too small.** The extracted int1 core has 190 fF on each n0 net and 121
+to 181 fF on vg, int and the Cin bottoms, against the 5 to 10 fF estimates, much of it Metal3 drops under
+other nets' bottom plates. Every bench of the modulator now simulates the extracted core; offset at tt
+(no mismatch) moved from −0.001 mV on the schematic to −0.046 mV on the extracted core.
