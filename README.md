@@ -26,17 +26,18 @@ sequencer count ones over fixed windows for the tester.
 int1_cds, the CDS first integrator with its OTA and DAC switches, is drawn (`layout/int1_cds.py`,
 `docs/int1_cds_layout.png`, 149 × 267 µm) and passes DRC and LVS; every bench that holds it simulates its
 extracted netlist. The other blocks are schematics without wire loads. The figures below come from the runs
-named in the last column, made on this commit's circuits; CI's `signoff run` repeats every row, and its
+named in the last column, made on this commit's circuits (`.ci/run` on a clean clone of a1bdd34, whose
+circuits and benches are this commit's); CI's `signoff run` repeats every row, and its
 report (build/signoff/tisra_sigma/report.json) is the record. Each row that is not met or not built stands
 in `signoff/pending` with its reason.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| offset (mean ± 3σ, 30 samples) | ±0.5 mV | −0.046 mV at tt without mismatch; the 30-sample figures are CI's | tt, slow, fast | extracted int1 core | `signoff sim ... offset --corner tt --samples 0`; `signoff run` |
+| offset (mean ± 3σ, 30 samples) | ±0.5 mV | missed: −1.92 to +1.91 mV (σ 0.61 tt, 0.56 slow, 0.63 mV fast); −0.046 mV at tt without mismatch | tt, slow, fast | extracted int1 core | `signoff run` in `.ci/run` at a1bdd34; `signoff sim ... offset --corner tt --samples 0` |
 | pm_int1 (each phase, phases held) | ≥ 55° | 89.9° to 93.1° (ϕ2 lowest, at fast) | tt, slow, fast | extracted int1 core | `signoff run signoff/int1_core.toml` |
 | settling | ≤ 0.05 % | 3.5e-6 % tt, 7.9e-7 % slow, 5.0e-5 % fast | tt, slow, fast | schematic of int1_cds | `signoff sim ... settle` |
 | count_tt | ±2 counts | no figure: every window run stops with 'timestep too small' eleven clocks into its count | tt | extracted int1 core | `signoff sim ... count --at window=1` |
-| count | ±3 counts | no figure (as count_tt; slow and fast stop at the same clock) | tt, slow, fast | extracted int1 core | `signoff sim ... count` |
+| count | ±3 counts | no figure: in CI tt 0–2, slow 0 and fast 0–1 stop at 126 µs, fast 2 at 36 µs, slow 1 and 2 in the supply ramp at 3.6 µs | tt, slow, fast | extracted int1 core | `signoff sim ... count` |
 | idd | ≤ 100 µA at tt | no figure (same runs) | tt | extracted int1 core | same |
 | sndr_model | ≥ 76 dB at slow | not built: the model comes next | slow | model | none |
 | model_agree | ±2 counts | not built | all | model | none |

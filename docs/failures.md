@@ -175,3 +175,15 @@ differences are −0.05 fF (n0), +0.03 fF (vg), +0.002 fF (int) and +0.07 fF (Ci
 to 181 fF on vg, int and the Cin bottoms, against the 5 to 10 fF estimates, much of it Metal3 drops under
 other nets' bottom plates. Every bench of the modulator now simulates the extracted core; offset at tt
 (no mismatch) moved from −0.001 mV on the schematic to −0.046 mV on the extracted core.
+
+**The offset row fails on the extracted core** (not solved). CI's `signoff run` at a1bdd34, 30 fixed-seed
+samples a corner on the extracted int1 core, gave a mean within 0.02 mV of zero but σ of 0.61 mV at tt,
+0.56 mV at slow and 0.63 mV at fast, so mean ± 3σ reaches ±1.92 mV against ±0.5 mV; the first cut's
+schematic gave ±0.15 to ±0.25 mV. Six samples at tt with the same seeds gave σ of about 0.05 mV on the
+schematic (`signoff sim ... offset --samples 6 --schematic`) and about 0.4 mV on the extracted core, so
+the layout causes it, not the benches. The p/n strays are balanced (below 0.07 fF), but their size is
+not: 190 fF from each n0 and 131 fF from each vg to other nets, against a 2 pF Ccds, so a tenth of the
+OTA's own offset is no longer cancelled by the CDS. That is the suspect; it is not yet shown by a run
+with the strays removed. The fix to try is a layout with short n0 and vg nets away from the bottom-plate
+drops.
+

@@ -9,9 +9,9 @@ row names the extracted int1 core (drawn by layout/int1_cds.py, extracted by sig
 
 | id | failing case | severity | fix | test or run | result |
 |---|---|---|---|---|---|
-| DR-1 | A Ccds pair charge-shared from VDD and ground leaves VDD·ΔC/4C of offset, about 1.2 mV σ at the input | binding row missed | one Ccds (8 Cu) a half, sampling vg against vcm in ϕ1, so n0 = vcm + vg(ϕ2) − vg(ϕ1) | offset row, 30 fixed-seed samples with cmim and MOS mismatch at each corner (`signoff run`) | on the first cut's schematic (earlier CI run): −0.16 to +0.15 mV at tt, −0.12 to +0.12 mV at slow, −0.25 to +0.24 mV at fast; now judged on the extracted core by CI's `signoff run` (at tt without mismatch −0.046 mV, `signoff sim ... offset --corner tt --samples 0`) |
+| DR-1 | A Ccds pair charge-shared from VDD and ground leaves VDD·ΔC/4C of offset, about 1.2 mV σ at the input | binding row missed | one Ccds (8 Cu) a half, sampling vg against vcm in ϕ1, so n0 = vcm + vg(ϕ2) − vg(ϕ1) | offset row, 30 fixed-seed samples with cmim and MOS mismatch at each corner (`signoff run`) | on the first cut's schematic (earlier CI run): −0.16 to +0.15 mV at tt, −0.12 to +0.12 mV at slow, −0.25 to +0.24 mV at fast; on the extracted core missed: −1.92 to +1.91 mV (σ 0.56 to 0.63 mV at the three corners, CI's `signoff run` at a1bdd34), listed in `signoff/pending` with its suspect cause, the size of the n0 and vg strays (docs/failures.md) |
 | DR-2 | n0 and the OTA inputs touch only capacitors in ϕ2, so injection and leakage walk their common mode towards a rail | function lost at 3.0 V | Cfb bottoms and tops to vcm in ϕ1 in both integrators; Cin's short stays floating | `make cm-recovery`: n0 and vg started at either rail, clock stopped 10 ms at the fast corner (85 C), then 2000 clocks; prints the ϕ2 input common-mode error | not run on this circuit: the bench (benches/cmrec.sp, meas/cmrec.py) is on the new phase ports and was checked on a 2 µs copy; its 18 ms run is listed in `signoff/pending` |
-| DR-3 | p/n stray asymmetry on nets that swing is charge the CDS cannot see | binding row at risk | n0 nets stay at vcm; halves drawn mirrored, capacitor array common-centroid, p and n nets swapping tracks at the axis between vdd shields | `meas/strays.py` on the extracted core, printed beside the offset row (offset bench's post) | extracted int1 core: p − n of −0.049 fF (n0, 190 fF a side), +0.028 fF (vg), +0.002 fF (int), +0.070 fF (Cin bottoms) (`signoff sim ... offset --corner tt --samples 0`, which also gave vos −0.046 mV without mismatch); the 30-sample offset on the extracted core is made by CI |
+| DR-3 | p/n stray asymmetry on nets that swing is charge the CDS cannot see | binding row at risk | n0 nets stay at vcm; halves drawn mirrored, capacitor array common-centroid, p and n nets swapping tracks at the axis between vdd shields | `meas/strays.py` on the extracted core, printed beside the offset row (offset bench's post) | extracted int1 core: p − n of −0.049 fF (n0, 190 fF a side), +0.028 fF (vg), +0.002 fF (int), +0.070 fF (Cin bottoms) (`signoff sim ... offset --corner tt --samples 0`, which also gave vos −0.046 mV without mismatch); the 30-sample offset on the extracted core misses its row (DR-1): the p/n balance holds, but the strays' size does not |
 | DR-4 | no comparator reset and no retimed reset, so the first decision was the comparator's offset and the window lost two decisions | count row missed by up to 3 | clkgen gives rst_r; cmp_sa holds y = 0 and blocks its strobe while rst_r; fixed latency (release at posedge k, count k+3 to k+130) | count bench: the sequencer's counts against y counted in ngspice over the same decisions (`meas/count.py`, the run fails if they differ) | not shown: every window run stops with 'timestep too small' eleven clocks into its count (docs/failures.md, signoff/pending); the cross-check is tested in tests/test_count.py |
 | DR-5 | ls_dn as a single inverter on y made the sequencer count zeros | count row missed | ls_dn non-inverting; y = 1 when on average inp > inn | count rows: the +½ window above 64 and the −½ window below | not shown, for the same reason as DR-4 |
 | DR-6 | the d_cosim bridges drove 1.2 V at every corner, hiding a weak level shifter at 1.08 V | late or failed flip passes | bridges and bench clock at the corner's vddd, threshold vddd/2 | count bench at slow (in CI); the sf and fs crossings at −40 C, 3.6 V, vddd 1.08 V on the whole count bench | the bridges run at 1.08 V at slow, but the window runs stop before their counts; the crossings are not run (signoff/pending) |
@@ -33,7 +33,7 @@ row names the extracted int1 core (drawn by layout/int1_cds.py, extracted by sig
 | FC-3 | pm1 ran on a stand-in network | `benches/pm1.sp` runs int1_cds itself with each phase held: charges set by clocking from reset, then 29 tones injected at the oa/o1 break, Tian's double injection by Fourier | pm_int1 in tisra_sigma and in int1_core | met: 91.4° to 95.2° (schematic), 89.9° to 93.1° (extracted), all corners; on the old stand-in the method agreed with the old .ac bench within 0.8° |
 | FC-4 | normal mode never simulated | count window 3: tm = 00, u = +¼ through the pins, 1 kΩ a side | count_tt at window 3 | runs in CI, stops before its count (FC-1) |
 | FC-5 | model_agree could not see the transistors' count | the count windows are to print model_diff | model_agree | not built: the model is not written yet (signoff/pending) |
-| FC-6 | the CDS fault was not enabled | enabled on the offset row; the layout script draws the switch from the schematic, so the extracted core carries the slip | `[[fault]]` int1_late_cint_switch in tisra_sigma.toml | planted; at tt without mismatch it moves the extracted offset to +2.91 mV; caught or not is CI's faults check |
+| FC-6 | the CDS fault was not enabled | enabled on the offset row; the layout script draws the switch from the schematic, so the extracted core carries the slip | `[[fault]]` int1_late_cint_switch in tisra_sigma.toml | planted; at tt without mismatch it moves the extracted offset to +2.91 mV, but CI's faults check found the offset row failing without it (DR-1), so it catches nothing yet and is listed in `signoff/pending` |
 | FC-7 | `make main` took over 75 minutes | `make main` runs the four tt windows side by side (`-j 4`) | timed once | not met in substance: the windows stop before their counts (FC-1), so `make main` prints no counts |
 | FC-8 | the plan's a1 = b1 = 0.5 against built 0.2 | the model is to use the built coefficients | sndr_model | not built (the model) |
 | FC-9 | int1 froze vg on the same edge as the bottom plates | late phase ph1l for int1's input and DAC ϕ1 switches (clkgen), Chold switches on ph1 | `benches/int1tf.sp` (bench int1tf, no row): x1 step per clock at seven levels, phases from the transistor clkgen | gain error +0.051 %, bow 0.10 mV (input) at slow; +0.064 % and 0.13 mV at tt; +0.080 % and 0.19 mV at fast (run with benches/blocks/run.py and once under `signoff sim` at slow, schematic int1_cds) |
