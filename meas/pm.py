@@ -22,6 +22,7 @@ import os
 from pathlib import Path
 
 from meas import wrdata
+from meas.wave import mean
 
 IN_BAND_PHASE_LIMIT_DEG = 45.0   # at the peak of |T| the loop must be negative feedback
 TONE_PEAK_PHASE_DEG = -90.0      # the tones lie above the dominant pole, where a negative loop lags 90 deg
@@ -165,11 +166,6 @@ def spectrum(samples):
     return [2 * value / points for value in fft(flat)[:points // 2 + 1]]
 
 
-def mean_over(time, wave, first, last):
-    total = sum((time[k + 1] - time[k]) * (wave[k] + wave[k + 1]) / 2 for k in range(first, last))
-    return total / (time[last] - time[first])
-
-
 def tian(tv, ti):
     """Loop gain from the voltage and the current return ratios of one break."""
     return (tv * ti - 1) / (tv + ti + 2)
@@ -192,8 +188,8 @@ def tone_loop(data, name):
         raise wrdata.DataError(f"{name}: the voltage and current windows differ in length")
     notes = []
     for label, first, last in (("voltage", v_first, v_last), ("current", i_first, i_last)):
-        cm = mean_over(time, cm_error, first, last)
-        differential = mean_over(time, back, first, last)
+        cm = mean(time, cm_error, time[first], time[last])
+        differential = mean(time, back, time[first], time[last])
         if abs(cm) > MAX_CM_ERROR_V:
             raise wrdata.DataError(f"{name}, {label} window: output common mode {cm * 1e3:.0f} mV from vcm")
         if abs(differential) > MAX_DIFFERENTIAL_V:
