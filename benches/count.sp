@@ -59,15 +59,16 @@ Rmod_rst mod_rst_s mod_rst 1k
 Rtm1 tm1_s tm1 1k
 Rtm0 tm0_s tm0 1k
 
-* Gear (BDF2), reltol 1e-3, and the trtol of 1 that ngspice sets for XSPICE devices; the
-* step is capped at the 200 ns output step between clock edges. Of the recipes tried this
-* one runs furthest, but it still stops with 'timestep too small' at a clock edge about
-* eleven clocks into the count (docs/failures.md), so the window gives no count yet.
+* Gear (BDF2), reltol 1e-3, and the trtol of 1 that ngspice sets for XSPICE devices, with
+* an 18 ns step limit. Without a limit ngspice steps 200 ns (the output step) through
+* each quiet half period and then fails at a clock edge with 'timestep too small' (126 us,
+* posedge 31, at every corner); with the limit every window runs to its end
+* (docs/failures.md). The limit costs about 1400 time points a clock.
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 save v(clk) v(vddd) v(mod_rst) v(yd) v(valid) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(win1) v(win0) v(wsel) i(vsupply)
-tran 200n 595u
+tran 200n 595u 0 18n
 rusage all
 set wr_singlescale
 set wr_vecnames
