@@ -1,5 +1,6 @@
 clkgen: phases, early lead, late lag, non-overlap, reset retiming and supply current
 * cells: clkgen
+* post: python3 -m meas.rails clkgen.raw --start 28e-6
 
 * the count bench's integration settings, so that a stop shows here first
 .options reltol=1e-4
@@ -34,7 +35,8 @@ C11 phc 0 30f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(rst) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph1l) v(ph1lb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(phc) v(rst_r) v(rst_rb) i(vdd)
+* every node, for the rail excursions of meas/rails.py (two periods from 28 us)
+save all
 tran 50n 36u 0 20n
 rusage all
 let vdd_final = v(vdd)[length(v(vdd))-1]
@@ -141,5 +143,7 @@ echo "idd_ua = $&idd_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata clkgen_waves.txt v(clk) v(rst) v(ph1) v(ph1e) v(ph1l) v(ph2) v(ph2e) v(phc) v(rst_r)
+set filetype=binary
+write clkgen.raw
 .endc
 .end

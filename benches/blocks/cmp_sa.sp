@@ -1,5 +1,6 @@
 cmp_sa: decision time at 1 mV, overdrive recovery, reset, kickback and current
 * cells: cmp_sa
+* post: python3 -m meas.rails cmp_sa.raw --start 2e-6
 .options method=gear reltol=1e-4
 
 * supply ramp, reset held through it
@@ -29,7 +30,8 @@ Cyb yb 0 120f
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(inn) v(phc) v(rst_r) v(y) v(yb) v(xdut.outm) v(xdut.outp) i(vdd)
+* every node, for the rail excursions of meas/rails.py
+save all
 tran 0.5n 40u
 let vdd_final = v(vdd)[length(v(vdd))-1]
 let vh = vdd_final/2
@@ -86,5 +88,7 @@ echo "idd_ua = $&idd_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata cmp_waves.txt v(phc) v(rst_r) v(y) v(yb) v(xdut.outm) v(xdut.outp)
+set filetype=binary
+write cmp_sa.raw
 .endc
 .end

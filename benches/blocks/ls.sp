@@ -1,5 +1,6 @@
 ls_up and ls_dn: delays and static current
 * cells: ls_up ls_dn
+* post: python3 -m meas.rails ls.raw --start 0.15e-6
 .options method=gear reltol=1e-4
 
 Vdd vdd 0 PWL(0 0 0.1u {vdd})
@@ -19,7 +20,8 @@ Cz z 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(vddd) v(a) v(y) v(z) i(vdd) i(vddd)
+* every node, for the rail excursions of meas/rails.py
+save all
 tran 0.1n 2.4u
 let vdd_final = v(vdd)[length(v(vdd))-1]
 let vddd_final = v(vddd)[length(v(vddd))-1]
@@ -60,5 +62,7 @@ echo "idd_250k_ua = $&idd_250k_ua"
 echo "iddd_250k_ua = $&iddd_250k_ua"
 echo "static_vdd_na = $&static_vdd_na"
 echo "static_vddd_na = $&static_vddd_na"
+set filetype=binary
+write ls.raw
 .endc
 .end

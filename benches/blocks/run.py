@@ -48,11 +48,14 @@ def main():
 
     deck = Path(args.deck).resolve()
     lines = deck.read_text().splitlines()
-    cells = []
+    cells, posts = [], []
     for line in lines:
         match = re.match(r"\*\s*cells:\s*(.*)", line)
         if match:
             cells = match.group(1).split()
+        match = re.match(r"\*\s*post:\s*(.*)", line)
+        if match:
+            posts.append(match.group(1).split())
     includes = "".join(f".include {ROOT}/spice/{cell}.spice\n" for cell in cells)
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
 
@@ -74,6 +77,15 @@ def main():
     if result.returncode != 0 or errors:
         print(f"{run}/run.log: " + "; ".join(errors[:5]), file=sys.stderr)
         return 1
+    # '* post: COMMAND' lines run in the run folder after the deck, with the project on the path
+    for post in posts:
+        done = subprocess.run(post, cwd=run, env=dict(env, PYTHONPATH=str(ROOT)),
+                              capture_output=True, text=True)
+        (run / "post.log").open("a").write(done.stdout + done.stderr)
+        print(done.stdout, end="")
+        if done.returncode != 0:
+            print(f"{run}/post.log: {' '.join(post)} exited {done.returncode}", file=sys.stderr)
+            return 1
     return 0
 
 
