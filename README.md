@@ -25,35 +25,39 @@ sequencer count ones over fixed windows for the tester.
 
 int1_cds, the CDS first integrator with its OTA and DAC switches, is drawn (`layout/int1_cds.py`,
 `docs/int1_cds_layout.png`, 149 × 267 µm) and passes DRC and LVS; every bench that holds it simulates its
-extracted netlist. The other blocks are schematics without wire loads. The figures below come from the runs
-named in the last column, made on this commit's circuits (`.ci/run` on a clean clone of a1bdd34, whose
-circuits and benches are this commit's); CI's `signoff run` repeats every row, and its
-report (build/signoff/tisra_sigma/report.json) is the record. Each row that is not met or not built stands
-in `signoff/pending` with its reason.
+extracted netlist, and the other blocks are schematics without wire loads (signoff's report calls such a
+mixed run "on the schematic"). Every figure below is from CI's run of `.ci/run` on a clean clone of 0db10c0
+(`signoff run -j 10`, whose report, build/signoff/tisra_sigma/report.json, and spec/values.csv are the
+record), on the circuits of this commit, except where the last column names another run. Each row that is
+not met or not built stands in `signoff/pending` with its reason.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| offset (mean ± 3σ, 30 samples) | ±0.5 mV | missed: −1.92 to +1.91 mV (σ 0.61 tt, 0.56 slow, 0.63 mV fast); −0.046 mV at tt without mismatch | tt, slow, fast | extracted int1 core | `signoff run` in `.ci/run` at a1bdd34; `signoff sim ... offset --corner tt --samples 0` |
-| pm_int1 (each phase, phases held) | ≥ 55° | 89.9° to 93.1° (ϕ2 lowest, at fast) | tt, slow, fast | extracted int1 core | `signoff run signoff/int1_core.toml` |
-| settling | ≤ 0.05 % | 3.5e-6 % tt, 7.9e-7 % slow, 5.0e-5 % fast | tt, slow, fast | schematic of int1_cds | `signoff sim ... settle` |
-| count_tt | ±2 counts | no figure: every window run stops with 'timestep too small' eleven clocks into its count | tt | extracted int1 core | `signoff sim ... count --at window=1` |
-| count | ±3 counts | no figure: in CI tt 0–2, slow 0 and fast 0–1 stop at 126 µs, fast 2 at 36 µs, slow 1 and 2 in the supply ramp at 3.6 µs | tt, slow, fast | extracted int1 core | `signoff sim ... count` |
-| idd | ≤ 100 µA at tt | no figure (same runs) | tt | extracted int1 core | same |
+| offset (mean ± 3σ, 30 samples) | ±0.5 mV | missed: −1.84 to +1.88 mV tt, −1.71 to +1.72 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 |
+| pm_int1 (each phase, phases held) | ≥ 55° | 93.1° / 90.2° tt, 93.0° / 90.3° slow, 93.0° / 89.9° fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 (both configurations) |
+| settling | ≤ 0.05 % | 2.5e-4 % tt, 2.1e-4 % slow, 6.7e-4 % fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 |
+| count_tt (windows 0 to 3) | ±2 counts | 0, +1, 0, 0 (64, 97, 32, 80 against 64, 96, 32, 80) | tt | extracted int1 core | CI at 0db10c0 |
+| count (windows 0 to 2) | ±3 counts | tt 0, +1, 0; slow 0, +1, +1 (64, 97, 33); fast 0, +1, 0 (64, 97, 32) | tt, slow, fast | extracted int1 core | CI at 0db10c0 |
+| idd | ≤ 100 µA at tt | 69.5 to 69.6 µA (46.6 µA at slow, 99.4 to 99.5 µA at fast, not judged) | tt | extracted int1 core | CI at 0db10c0 |
 | sndr_model | ≥ 76 dB at slow | not built: the model comes next | slow | model | none |
-| model_agree | ±2 counts | not built | all | model | none |
+| model_agree | ±2 counts | not built: the count windows print no model_diff | all | model | none |
 | snr_peak (stretch) | ≥ 80 dB | not built | all | model | none |
-| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | `signoff sim ... noise` |
-| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast | tt, slow, fast | schematic | `signoff sim ... pm2` |
-| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | `signoff sim ... pmcm` |
-| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | `signoff sim ... startup` |
+| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | CI at 0db10c0 |
+| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast (lower phase) | tt, slow, fast | schematic | CI at 0db10c0 |
+| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | CI at 0db10c0 |
+| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | CI at 0db10c0 |
 | seq_bench, seq_reset | 0 | not built | tt | RTL | none |
 | flow_setup, flow_hold, flow_drc | ≥ 0 ns, 0 | not built | tt | routed | none |
 
-Without a row: int1's transfer (`benches/int1tf.sp`, the late phase ph1l) gives a gain error of +0.051 % and
-a bow of 0.10 mV at the input at slow; int2's bottom-plate sampling takes under 1e-6 of o1's movement in the
-gap (`benches/blocks/int2_sample.sp`); the extracted core's p/n stray differences are below 0.07 fF on n0,
-vg, int and the Cin bottoms (`meas/strays.py`). The noise, pm2, pmcm, startup, settle and pm1 figures above
-were made before int1_cds got its layout key, on its schematic without wire loads.
+Each count window's sequencer count equals y counted in ngspice over the same decisions. A window costs
+about 205,000 time points and 2900 to 3000 s of a shared core (docs/failures.md), against the 20 minutes
+aimed at. Without a row: int1's transfer (`benches/int1tf.sp`, the late phase ph1l) gives a gain error of
++0.051 % and a bow of 0.10 mV at the input at slow (schematic of int1_cds, an earlier run); int2's
+bottom-plate sampling takes under 1e-6 of o1's movement in the gap (`benches/blocks/int2_sample.sp`,
+schematic, an earlier run); the extracted core's p/n stray differences are below 0.07 fF on n0, vg, int and
+the Cin bottoms (`meas/strays.py`, printed by CI's offset runs). The clock generator's, the level shifters'
+and the comparator's nodes leave the rails by up to 0.92 V, 0.53 V and 0.37 V on their block benches
+(`meas/rails.py`; design review R3-1, not met).
 
 ## Two commands on a fresh machine
 
@@ -64,10 +68,19 @@ Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
     make test     # the measurement tests (pytest)
 
 `make main` builds the drawn int1 core (KLayout and gdstk) and runs the count bench under `signoff sim`
-at the typical corner, one run a window. As things stand each window run stops with 'timestep too small'
-about eleven clocks into its count and prints no count (docs/failures.md). The sign-off itself is `make signoff` (or `.ci/run`, which CI calls on a clean clone).
-Only a last line of SIGNOFF PASS is signed off. While rows of the specification stand in
-`signoff/pending`, the verdict is SIGNOFF OPEN.
+at the typical corner, one run a window, four side by side; it prints, for each window, the sequencer's
+count, y counted in ngspice and the ideal, then `err_counts` and `idd_ua`. Each window takes about 50
+minutes of a core. The same four runs in CI at 0db10c0 printed:
+
+    window 0: sequencer count 64, counted in ngspice 64, ideal 64    err_counts = 0   idd_ua = 69.463
+    window 1: sequencer count 97, counted in ngspice 97, ideal 96    err_counts = 1   idd_ua = 69.573
+    window 2: sequencer count 32, counted in ngspice 32, ideal 32    err_counts = 0   idd_ua = 69.571
+    window 3: sequencer count 80, counted in ngspice 80, ideal 80    err_counts = 0   idd_ua = 69.472
+
+(`make main` itself, which runs the same bench at the same corner, was not run on a clean clone of this
+commit.) The sign-off itself is `make signoff` (or `.ci/run`, which CI calls on a clean clone). Only a last
+line of SIGNOFF PASS is signed off. While rows of the specification stand in `signoff/pending`, the verdict
+is SIGNOFF OPEN.
 
 ## How it works
 
@@ -139,7 +152,9 @@ to run one window a simulation.
 ## Status
 
 int1_cds is drawn and signed off alone (`signoff/int1_core.toml`: DRC, LVS, pm_int1 on its extracted
-netlist); the other blocks are schematics. The whole-modulator count runs do not reach their counts yet
-(docs/failures.md). `signoff/pending` lists each row that is not met or not built, and each part of the
-specification still to come (the model, the sequencer bench and flow, two faults, the crossings and the
-datasheet). `docs/review.md` holds the review table and `docs/failures.md` each design failure met so far.
+netlist); the other blocks are schematics. The whole modulator's count windows run to their ends at tt, slow
+and fast and meet count_tt, count and idd; a window costs about 50 minutes of a core. The offset row fails on
+the extracted core; its cause is found and a redraw is in progress (docs/failures.md). `signoff/pending`
+lists each row that is not met or not built, and each part of the specification still to come (the model,
+the sequencer bench and flow, two faults, the crossings, the rail excursions of R3-1 and the datasheet).
+`docs/review.md` holds the review table and `docs/failures.md` each design failure met so far.

@@ -68,7 +68,56 @@ a pair of long-channel inverters (0.5/4 µm and 1.5/4 µm, about 2.6 ns a stage,
 no slow ramp into a gate and follow the process little. The same bench, now at the count bench's old
 settings, runs to its end at tt, slow and fast (25 to 32 s each): early lead 5.8 to 6.6 ns, late lag 4.8
 to 5.4 ns, gap from the late phase to the other phase 13.5 to 14.2 ns (10.3 to 11.3 ns between the 10 %
-points), edges at most 3.7 ns (`make -C benches/blocks clkgen`).
+points), edges at most 3.7 ns (`make -C benches/blocks clkgen`). (The long-channel pairs drive nodes past the rails; see the entry on R3-1
+below.)
+
+**Nodes of clkgen, ls_up and cmp_sa leave the rails at every edge** (design review R3-1; not solved in
+the circuits). The long-channel delay inverters (0.5/4 µm and 1.5/4 µm) each drive the gate of the next long
+stage, whose 2 to 6 µm² of channel couples the next output's swing back into a node held only by a weak
+device; ls_up's cross-coupled 0.5/4 µm PMOS do the same between n1 and n2; and in cmp_sa and clkgen the
+inner nodes of NOR and NAND stacks float between two off devices while a gate beside them switches. Every
+node of each block is now saved on its block bench and `meas/rails.py` prints the worst excursion above VDD
+and below ground over two periods (`python3 run.py clkgen.sp CORNER` in benches/blocks, and the same for
+ls.sp and cmp_sa.sp). The circuits in `spice/` give the "before" column; the "tried" column is a redesign
+run on the same benches, which is not in `spice/` because the whole modulator with it stops (below):
+
+| block | in spice/, tt / slow / fast (V above VDD / V below ground) | tried |
+|---|---|---|
+| clkgen | 0.82 / 0.69, 0.72 / 0.60, 0.92 / 0.84 (`xpc2.m`, `s1dd`) | 0.15 / 0.11, 0.16 / 0.08, 0.15 / 0.14 (`xrn.m`, `xpc.m1`, `rst_q`) |
+| ls_up, ls_dn | 0.02 / 0.48, 0.03 / 0.53, 0.02 / 0.39 (`xup.n1`, `xup.n2`) | 0.02 / 0.08, 0.03 / 0.09, 0.01 / 0.06 |
+| cmp_sa | 0.34 / 0.29, 0.37 / 0.32, 0.27 / 0.25 (`xg1.m`, `xs2.m1`) | 0.17 / 0.08, 0.16 / 0.08, 0.18 / 0.09 (`outm`, `outp`, `xs2.m2`) |
+
+The redesign tried: each delay cell a current-starved inverter (minimum-length switches; 2/12 µm and 4/12 µm
+limiters with their gates on the rails, between the switches and the rails) charging about 130 fF of MOS
+capacitors whose far terminals sit on the rails, then a minimum-length inverter twice the logic inverter's
+width; latch outputs as drivers, since they feed NOR inputs whose outputs swing. In ls_up, minimum-length
+cross-coupled PMOS behind 0.5/4 µm limiters with their gates on ground, and 10 fF PMOS capacitors on n1 and
+n2. In cmp_sa, the strobe gate's reset PMOS at VDD and narrow, the SR latch's NAND stacks with the narrow
+feedback device at the output and the pulsing set input at ground, and 5 fF NMOS capacitors on outm and
+outp. On the block benches the phase timing was kept (tt: early lead 5.1 ns, late lag 5.3 ns, gap 13.0 ns,
+10.2 ns between the 10 % points), the comparator decided 1 mV in 1.8 ns instead of 1.5 ns, and clkgen drew
+7.1 µA instead of 4.7 µA at tt.
+
+In the whole modulator (count bench, window 1 at tt, runs of `signoff sim` on copies of the project) the
+three changes together stopped with 'timestep too small' (cause unrecorded) at 92.0066 µs, 6.6 ns after a
+falling clk edge, where the count bench as committed runs through. One change at a time: the new clkgen
+alone and the new cmp_sa alone each ran to 200 µs (where the runs were cut), and the new ls_up alone
+stopped in the supply ramp at 2.466 µs (VDD 0.81 V, Newton failure at node inp). A diagnostic copy with
+every node saved (1 µs ramp, `xtrtol=7`, stopped at 8.007 µs) put the last steps on the clock shifter: n1
+rising through its weak pull-up into the output inverter while clk_h falls. The same run showed the tried
+SR latch's inner nodes xs2.m1 and xs2.m2 at −0.8 V during reset, where the block bench had shown 0.09 V:
+with the reset device in the middle of the stack, both inner nodes float in reset. So the ls_up and cmp_sa
+redesigns are not good yet, and the clkgen redesign alone is the candidate: with it (and ls_up and cmp_sa
+as in spice/) window 1 at tt ran to its end, sequencer count 97 against the ideal 96 (equal to y counted in
+ngspice), 71.9 µA, 192,926 time points of which 49,004 rejected, 3076 s of one core with other runs on the
+machine. Its other windows and corners are not run yet. A second SR latch tried since (two equal NAND stacks
+with an always-on middle device, and the reset as a separate PMOS on qb, so that no inner node floats in
+reset) keeps cmp_sa's block bench within 0.18 V at the three corners with the same decisions; it has not
+been in a count run. R3-1 stands in `signoff/pending`.
+
+At the crossings the clkgen block bench is fragile with either design: with its trapezoidal recipe the
+redesign stops at fs, −40 C, 3.6 V (17.0019 µs, 1.9 ns into a clk edge; the design in spice/ stops there at
+92 ns), and with gear at sf, −40 C (19.0015 µs). These crossings are not CI corners (`signoff/pending`).
 
 **The comparator strobed once at the release of reset.** The latch that holds phc off was transparent in
 ϕ2, and ϕ2 is still high for about 11 ns after clk rises, so it caught rst_r falling. rst_r is now retimed
@@ -126,6 +175,34 @@ core, so the count rows have no figure yet and stand in signoff/pending. The ben
 which runs furthest; the window runs in CI end at the stop. What is not yet known is why Newton fails at
 every step at that clock edge: the next step is to save every node around posedge 31 at tt and follow the
 PSP devices' internal nodes there.
+
+**The count windows run to their end with an 18 ns step limit** (design review R3-3). `benches/count.sp`
+runs `tran 200n 595u 0 18n` (gear, reltol 1e-3, the trtol of 1 that ngspice sets for XSPICE devices); the
+stop at 126 µs came after 200 ns steps through a quiet half period. In CI's `signoff run` on a clean clone
+of 0db10c0 (ten windows side by side, ten processes on 8 cores) every window reached its count on the
+extracted int1 core, with the sequencer's count equal to y counted in ngspice: tt 64, 97, 32, 80 against
+the ideal 64, 96, 32, 80; slow 64, 97, 33; fast 64, 97, 32; supply current 69.5 to 69.6 µA at tt (46.6 at
+slow, 99.4 to 99.5 at fast). The cost of a window, from each run's `rusage`:
+
+| corner | windows | time points | rejected | iterations | transient analysis time |
+|---|---|---|---|---|---|
+| tt | 0, 1, 2, 3 | 204,099 to 205,953 | 51,671 to 52,181 | 669,477 to 676,719 | 2931 to 2995 s |
+| slow | 0, 1, 2 | 209,258 to 210,573 | 54,888 to 55,369 | 690,027 to 693,763 | 2966 to 3006 s |
+| fast | 0, 1, 2 | 206,639 to 208,127 | 53,573 to 53,946 | 678,417 to 681,372 | 2875 to 3005 s |
+
+(the analysis times are of ten runs sharing 8 cores; the design review measured 2335 to 2445 s with eight at
+once). The whole `.ci/run` took 95 min 52 s of wall time and 617 min of CPU on 8 cores, with about one more
+core of other runs on the machine for its first hour; with the default of eight processes the ten windows
+ran in two waves and CI would have passed 100 minutes, so `.ci/run` gives `signoff run` ten. That is about 50 minutes of a shared core a window, against the 20 that the cost target asks: the
+`run-time` row of `signoff/pending`. Where the points go, from the accepted points of tt window 1 between
+100 and 500 µs: 1028 a clock, of which 368 lie within 50 ns after clk rises and 409 within 50 ns after it
+falls (median step 53 and 68 ps there), and 166 are the 18 ns limit through the quiet stretches; a quarter
+of all points are rejected. In diagnostic runs on copies of the count bench with the R3-1 redesign's
+circuits (40 µs at tt, the d_cosim output delay set to 20 ns), ngspice's own timing put three quarters of
+the time in the devices' load (the PSP models) and an eighth in the factorisation; `set xtrtol=3` took about
+1000 points a clock (against about 1280 with trtol 1), and `set xtrtol=7` stopped at a clock edge (at 8.007
+µs with a 1 µs supply ramp and at 32.028 µs with the 10 µs ramp). The clock edges are the target; trtol
+alone does not get a window to 20 minutes.
 
 **int2 sampled o1 while int1 was open loop.** The first cut's int2 opened its top-plate switches on ph1,
 the same edge on which int1's OTA loses its Chold feedback and o1 starts to move, so int2's sample depended
@@ -187,3 +264,32 @@ OTA's own offset is no longer cancelled by the CDS. That is the suspect; it is n
 with the strays removed. The fix to try is a layout with short n0 and vg nets away from the bottom-plate
 drops.
 
+
+**The strays behind the offset (R3-2), found and a redraw tried** (not yet in `layout/int1_cds.py`). Runs
+on copies of the extracted netlist (design review R3-2) named two groups: `Cw601`, 9.56 fF from ph1e to the
+NMOS cascode gate vbnc, whose track lay above ph1e's, so that ph1e's fall, the instant n0 is frozen, kicked
+vbnc by about 0.36 V; and the strays from n0 and vg to o1, h3 and h4 (n0–o1 27.3 fF, vg–o1 21.5 fF a half).
+Channel 1 also ran ibias between ph1 and ph2 (20.7 and 20.6 fF) and cmc, vbpc and tail beside clocks; and
+the second group lies mostly under the capacitor array, where each column's Metal3 drops were sorted by net
+name, so that h3, n0, o1 and vg ran side by side at 0.97 µm pitch for about 80 µm. The CDS suppression run
+(tt, no mismatch, 5 mV in series with both extracted fingers of one input gate, offset with and without it,
+in scratch copies of the offset bench): 9.35 on the layout as committed (−0.0462 and −0.5811 mV).
+
+The redraw tried: channel 1 laid in groups (OTA bias and inner nets; n0 and vg; clocks, rst and the DAC's
+switched nodes; signal nets) with a vss shield track between groups, tied by the NMOS row's mirrored vss
+stubs; each column's drops ordered o1, int, h3, h4, b, bi, vg, n0 (mirrored for the other half); vg lowest
+in channel 2. The cell grows from 149.0 × 266.6 to 149.0 × 271.6 µm; `signoff run signoff/int1_core.toml`
+passed (DRC 0, LVS match, pm_int1 89.8 to 93.0°, the layout fault caught). From the new extracted netlist,
+per half: vbnc–ph1e 0.02 fF (9.56 before), vbnc to all clocks 0.28 (10.8), ibias–ph1 and –ph2 1.11 and
+1.18 (20.67, 20.57), n0–o1 7.75 (27.27), n0–h4 and –h3 0.71 and 0.67 (11.27, 10.84), vg–o1 1.52 (21.45),
+vg–h4 and –h3 2.81 and 1.22 (3.77, 1.83); some rose: vg–ph1b 5.85 (2.58), n0–ph2eb and –ph1eb 2.17 and 1.86
+(1.10, 0.95). DR-3's p/n differences stay small: n0 −0.032, vg −0.013, int −0.021, bi −0.063 fF. CDS
+suppression 70.7 (−0.0013 and −0.0720 mV). Offset (`signoff sim ... offset`, fixed seeds): at tt with 30
+samples σ 0.099 mV, mean ∓ 3σ −0.351 to +0.245 mV (met); at slow with 6 samples −0.347 to +0.266 mV; at
+fast with 6 samples −0.574 to +0.434 mV (missed). Single samples with further strays moved to ground point
+next at n0 and vg against what moves in ϕ2 (int, the clocks, bi, b): tt sample 2 went from −0.224 mV to
+−0.138 with n0 and vg to bi, b and int grounded and to −0.023 with every stray removed; fast sample 2 from
+−0.304 to −0.106 with n0 and vg cut off from every other net. About 2.6 fF of the remaining n0–o1 coupling
+is the Ccds units' Metal5 bottom plates 0.6 µm beside Cint's; a 1.2 µm gap took n0–o1 to 5.16 fF in a
+trial build. The redraw is not in the committed layout yet: it has not been through CI's count windows,
+whose numerics change with every stray (R3-3).
