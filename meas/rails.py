@@ -26,10 +26,12 @@ def read_raw(path):
     if not path.is_file():
         raise DataError(f"{path}: no such rawfile")
     blob = path.read_bytes()
-    names, count, points, offset, binary = [], None, None, 0, None
-    lines = iter(blob.split(b"\n"))
+    # the header is text up to a 'Binary:' or 'Values:' line; only that part is split into lines
+    marks = [at for at in (blob.find(b"\nBinary:\n"), blob.find(b"\nValues:\n")) if at >= 0]
+    end = min(marks) + 1 if marks else len(blob)
+    names, count, points = [], None, None
+    lines = iter(blob[:end].split(b"\n"))
     for line in lines:
-        offset += len(line) + 1
         text = line.decode("latin-1").strip()
         key = text.split(":", 1)[0].strip().lower()
         if key == "no. variables":
@@ -40,24 +42,19 @@ def read_raw(path):
             if count is None:
                 raise DataError(f"{path}: 'Variables:' before 'No. Variables:'")
             for _ in range(count):
-                field = next(lines, None)
-                if field is None:
-                    raise DataError(f"{path}: the variable list is cut short")
-                offset += len(field) + 1
+                field = next(lines, b"")
                 parts = field.decode("latin-1").split()
                 if len(parts) < 3:
-                    raise DataError(f"{path}: garbled variable line {field!r}")
+                    raise DataError(f"{path}: garbled or missing variable line {field!r}")
                 names.append(parts[1])
-        elif key in ("binary", "values"):
-            binary = key == "binary"
-            break
-    if binary is None or count is None or points is None or len(names) != count:
+    if not marks or count is None or points is None or len(names) != count:
         raise DataError(f"{path}: not an ngspice rawfile (no header or no data section)")
+    binary = blob.startswith(b"Binary:", end)
+    offset = blob.index(b"\n", end) + 1
     if binary:
-        data = np.frombuffer(blob, dtype="<f8", count=count * points, offset=offset) \
-            if len(blob) - offset >= 8 * count * points else None
-        if data is None:
+        if len(blob) - offset < 8 * count * points:
             raise DataError(f"{path}: binary data cut short")
+        data = np.frombuffer(blob, dtype="<f8", count=count * points, offset=offset)
         data = data.reshape(points, count)
     else:
         fields = blob[offset:].decode("latin-1").split()

@@ -81,7 +81,8 @@ def main():
     for post in posts:
         done = subprocess.run(post, cwd=run, env=dict(env, PYTHONPATH=str(ROOT)),
                               capture_output=True, text=True)
-        (run / "post.log").open("a").write(done.stdout + done.stderr)
+        with (run / "post.log").open("a") as log:
+            log.write(done.stdout + done.stderr)
         print(done.stdout, end="")
         if done.returncode != 0:
             print(f"{run}/post.log: {' '.join(post)} exited {done.returncode}", file=sys.stderr)
