@@ -204,6 +204,30 @@ the time in the devices' load (the PSP models) and an eighth in the factorisatio
 µs with a 1 µs supply ramp and at 32.028 µs with the 10 µs ramp). The clock edges are the target; trtol
 alone does not get a window to 20 minutes.
 
+**A window still costs about 50 minutes of a shared core, not 20** (not solved; `run-time` in
+`signoff/pending`). Where the points go, from a run of the count bench with every node saved from 82 to
+94 µs (tt, window 1, the R3-1 clock generator, `signoff sim` on a copy of the project): 951 to 991 accepted
+points a clock, of which about 370 lie in the 60 ns after each clock edge and about 230 are the 18 ns limit
+through the quiet stretches. The edge points come in bursts of 10 to 55 points, one for each logic event:
+clk through the level shifter, the early, main and late phases of each side, the strobe retiming, the
+comparator and its SR latch, the DAC switches; each burst has its smallest steps at 3 to 20 ps, and
+ngspice lets the step at most double from one point to the next, so every event costs some twenty points
+however quiet the circuit is between events. Each Newton iteration then evaluates all 522 PSP devices of
+the modulator (202 of them in clkgen, 109 in the extracted int1 core); three quarters of the time is that
+load. One change at a time, runs from the ramp to 94 µs (posedge 23), 29,471 points (6,888 rejected) as
+committed:
+
+| change | points (rejected) | result |
+|---|---|---|
+| `set xtrtol=3` | (stopped) | 'timestep too small' at 74.0144 µs, 14 ns after posedge 18 |
+| step limit 36 ns instead of 18 ns | 27,479 (6,833) | 6.8 % fewer points; the ten windows not run with it |
+| count, win, valid and done left digital (no dac_bridge) | 29,471 (6,888) | the same points: the bridges' ramps cost nothing |
+| d_cosim output delay 20 ns instead of 1 ns | 29,472 (6,890) | the same points: XSPICE's step truncation for the co-simulator's outputs costs nothing |
+
+None of these gets near half the cost. What is left is fewer logic events a clock or fewer devices in
+the clock generator, which is design work, or a simulator that takes larger steps across a digital edge
+(ngspice has no such option with XSPICE devices in the deck).
+
 **int2 sampled o1 while int1 was open loop.** The first cut's int2 opened its top-plate switches on ph1,
 the same edge on which int1's OTA loses its Chold feedback and o1 starts to move, so int2's sample depended
 on which switch opened first. int2 now samples on the bottom plate: its top plates leave vcm on ph1e and vg
