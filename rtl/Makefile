@@ -13,3 +13,8 @@ $(VVP): tisra_seq_cosim.sv tisra_seq.sv
 
 clean:
 	rm -f $(VVP)
+
+# the reset test and the self-checking bench around model/tisra_model.sv, in Icarus
+.PHONY: seq
+seq:
+	python3 tb/run.py
