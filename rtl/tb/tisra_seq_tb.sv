@@ -169,7 +169,8 @@ module tisra_seq_tb;
         2: u = -0.5;
         default: u = (vinp - vinn) / Vdd;
       endcase
-      // the ideal loop from reset gives 64(1 + u) or one more
+      // From reset the ideal loop gives 64(1 + u) or one more. The architecture states it at
+      // u = 0 and +-1/2, and the loop's equations give 80 at u = +1/4 and 49 at -1/4.
       low[window] = int'($floor(64.0 * (1.0 + u) + 0.5));
       high[window] = low[window] + 1;
     end
