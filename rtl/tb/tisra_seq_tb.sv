@@ -237,6 +237,9 @@ module tisra_seq_tb;
         continue;
       end
 
+      $display("%s: count %0d, win %0d, mod_rst from posedge %0d to %0d, valid after posedge %0d",
+               name, valid_count[report], valid_win[report], rise_at[rise], fall_at[fall],
+               valid_at[report]);
       expected_rise = index == 0 ? begin_at : valid_at[report - 1];
       check({name, ".begin"}, rise_at[rise] == expected_rise,
             $sformatf("mod_rst rose at posedge %0d, expected %0d", rise_at[rise], expected_rise));
