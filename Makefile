@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tisra_sigma.toml
 
-.PHONY: all rtl sizing layout test main signoff cm-recovery clean
+.PHONY: all rtl sizing layout test main signoff cm-recovery flow clean
 
 all: rtl layout
 
@@ -29,6 +29,10 @@ signoff: rtl layout
 # DR-2: common-mode recovery of the first integrator from either rail after a stopped clock
 cm-recovery:
 	signoff sim $(CONFIG) cmrec --corner fast
+
+# the sequencer through the stock OpenROAD flow (build/flow): prints its slack and violations
+flow:
+	$(PYTHON) -m flow.run
 
 clean:
 	rm -rf build

@@ -317,3 +317,19 @@ next at n0 and vg against what moves in ϕ2 (int, the clocks, bi, b): tt sample 
 is the Ccds units' Metal5 bottom plates 0.6 µm beside Cint's; a 1.2 µm gap took n0–o1 to 5.16 fF in a
 trial build. The redraw is not in the committed layout yet: it has not been through CI's count windows,
 whose numerics change with every stray (R3-3).
+
+## Sequencer flow
+
+**Hold repair ran out of buffers in clock tree synthesis.** The first SDC gave the clock one uncertainty
+of 1 ns, which OpenSTA applies to hold checks as well as setup. After the tree was built, 50 endpoints
+missed hold by up to 0.82 ns at the fast corner, and the repair stopped at its buffer limit with 103 hold
+buffers inserted (RSZ-0060). A 1 ns jitter of the tester's clock moves both edges of a register-to-register
+hold check together, so the SDC now sets 1 ns for setup and 0.05 ns for hold. Hold repair after the tree and after global
+routing then found no hold violation (RSZ-0033), and the worst hold slack is 0.126 ns at fast.
+
+**The kit's KLayout deck failed the routed block on 15 density rules.** `make drc` of the flow (the
+minimal deck) reported the global densities of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 and the
+800 × 800 µm coverage ratios, each once over the whole 143 µm block; no width, space or enclosure rule
+fired. These rules hold over a chip with its fill, which this block cannot meet on its own. `meas/flow.py`
+prints them on their own line and does not count them in `violations`, where every other rule of the deck
+is counted. They must be met at chip level with the kit's fill.
