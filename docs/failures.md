@@ -228,6 +228,25 @@ None of these gets near half the cost. What is left is fewer logic events a cloc
 the clock generator, which is design work, or a simulator that takes larger steps across a digital edge
 (ngspice has no such option with XSPICE devices in the deck).
 
+**The count windows stop at knife-edge points, so a circuit change can break them** (not solved;
+`count-stops` in `signoff/pending`). A CI run on a clean clone of 2f25f89 (branch r3-cand: the R3-1
+clock generator and the R3-2 redraw of the int1 core) stopped four of the ten windows with 'timestep too
+small, cause unrecorded': tt window 3 at 36.0072 µs, slow window 2 at 158.015 µs and window 1 at 318.015
+µs (15 ns after a clock edge), fast window 0 at 1.608 µs in the supply ramp; the run was stopped there. The
+same run met offset at all three corners on the redrawn core (30 samples: −0.351 to +0.245 mV at tt,
+−0.293 to +0.202 at slow, −0.454 to +0.322 at fast). With the redraw alone (`signoff sim ... count`, the
+ten windows at once), tt windows 1, 2 and 3 stopped at 2.49094 µs in the ramp, and those runs were stopped
+there. The stops are deterministic (the fast one recurs at 1.60797 µs in a rerun) but not systematic: on
+copies of the tt window-1 run with the redraw alone, reltol 1.001e-3 instead of 1e-3, rshunt 1.001e12
+instead of 1e12, rshunt removed, or KLU in place of SPARSE each ran past 2.49 µs (cut after about two
+minutes), while gmin 1e-10 or vntol 1e-5 with abstol 1e-11 still stopped there. At both ramp stops the
+last accepted points lie on a clkgen static latch resolving in subthreshold (VDD 0.58 and 0.82 V), and
+ngspice then failed Newton at every step it tried, from a few ns down to 2e-20 s, without naming a node.
+So each window carries a small chance of such a point, a change anywhere deals new ones, and the circuits
+in spice/ and layout/ are kept as they are, since with them all ten windows run (CI at 0db10c0 and the
+landing after it). The redraw and the clock generator wait on branches for a count bench that recovers
+from such a point.
+
 **int2 sampled o1 while int1 was open loop.** The first cut's int2 opened its top-plate switches on ph1,
 the same edge on which int1's OTA loses its Chold feedback and o1 starts to move, so int2's sample depended
 on which switch opened first. int2 now samples on the bottom plate: its top plates leave vcm on ph1e and vg
@@ -333,3 +352,13 @@ minimal deck) reported the global densities of Activ, GatPoly, Metal1 to Metal5,
 fired. These rules hold over a chip with its fill, which this block cannot meet on its own. `meas/flow.py`
 prints them on their own line and does not count them in `violations`, where every other rule of the deck
 is counted. They must be met at chip level with the kit's fill.
+
+## Model
+
+**The written loop equation and the circuit differ on int2's delay.** The architecture writes
+x2[n+1] = x2[n] + c2·x1[n+1] − b2·y[n] ("int2 does not delay"), but int2 samples o1 in ϕ1 and transfers it
+in ϕ2, so it takes the x1 of the previous transfer: both integrators delay. Only that timing gives the
+NTF (1 − z⁻¹)² with b2 = 2·b1·c2. `model/tisra_model.sv` follows the circuit. Its ideal loop gives 84.4 dB
+at −6 dBFS (about 82.5 dB with the equation as written, from a Python check of the two loops; the
+architecture quotes 81.0 dB); the window counts are the same either way.
+
