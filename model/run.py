@@ -54,6 +54,23 @@ def wrap_deck(source, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def deck_failures(text):
+    """The lines of an ngspice log that say a deck failed.
+
+    The decks start from a zero supply, where ngspice's gmin and source stepping find no operating
+    point and it falls back to a transient one; those warnings count only if that fallback failed too.
+    """
+    op_fallback = "Transient op finished successfully" in text
+    failed = []
+    for line in text.splitlines():
+        if not re.search(r"\berror\b|timestep too small|no such vector|failed", line, re.IGNORECASE):
+            continue
+        if op_fallback and re.search(r"(gmin|source) stepping failed", line, re.IGNORECASE):
+            continue
+        failed.append(line)
+    return failed
+
+
 def run_deck(name, header, netlist, folder):
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,8 +82,7 @@ def run_deck(name, header, netlist, folder):
                                 timeout=DECK_TIMEOUT_S)
     text = (folder / "run.log").read_text(errors="replace")
     seconds = time.monotonic() - start
-    failed = [line for line in text.splitlines()
-              if re.search(r"\berror\b|timestep too small|no such vector|failed", line, re.IGNORECASE)]
+    failed = deck_failures(text)
     if result.returncode != 0 or failed:
         raise DataError(f"deck {name} failed (exit {result.returncode}): {failed[:5]}; see {folder / 'run.log'}")
     print(f"model deck {name}: {seconds:.1f} s")

@@ -53,3 +53,15 @@ def test_ideal_sndr_and_noise(tmp_path):
     leaky = run.sine_figures(sim.compile_bench("sine", {"VDD": 3.0, "LEAK1": 0.02, "LEAK2": 0.02}, tmp_path / "c"),
                              tmp_path, -6)
     assert leaky["sndr_db"] < ideal["sndr_db"] - 3.0
+
+
+def test_deck_failures_accepts_the_transient_op_fallback_only():
+    from model.run import deck_failures
+    ramp = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert deck_failures(ramp) == []
+    no_op = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+    assert len(deck_failures(no_op)) == 2
+    stop = ramp + "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+    assert deck_failures(stop) == ["doAnalyses: TRAN:  Timestep too small; time = 1e-06"]
+    assert deck_failures(ramp + "Error: no such vector x\n") == ["Error: no such vector x"]
