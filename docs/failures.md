@@ -241,7 +241,7 @@ copies of the tt window-1 run with the redraw alone, reltol 1.001e-3 instead of 
 instead of 1e12, rshunt removed, or KLU in place of SPARSE each ran past 2.49 µs (cut after about two
 minutes), while gmin 1e-10 or vntol 1e-5 with abstol 1e-11 still stopped there. At both ramp stops the
 last accepted points lie on a clkgen static latch resolving in subthreshold (VDD 0.58 and 0.82 V), and
-ngspice then failed Newton at every step it tried, from a few ns down to 2e-20 s, without naming a node.
+ngspice then failed Newton at every step it tried, from a few ns down to 2e-20 s, without naming a node. With `set ngdebug` both runs print 'non-convergence, node inp is nan' at every try: the whole solution vector is NaN from the first try after the last accepted point, whatever the step, so a value stored at that point (a device's charge, which the convergence and truncation tests pass when it is NaN) is the suspect rather than the circuit's state; `show all` at that point (the tt run stopped there with `stop when`) prints no NaN among the parameters it lists.
 So each window carries a small chance of such a point, a change anywhere deals new ones, and the circuits
 in spice/ and layout/ are kept as they are, since with them all ten windows run (CI at 0db10c0 and the
 landing after it). The redraw and the clock generator wait on branches for a count bench that recovers
