@@ -2,7 +2,7 @@ count: whole tisra_mod with the sequencer in d_cosim, one window a run from a su
 * {window} selects the window: 0, 1 and 2 are the test-mode inputs u = 0, +1/2, -1/2;
 * 3 is normal mode with the external input u = +1/4 below. The sequencer's first-window
 * input makes start begin at that window, so a run holds the idle reset, one window reset
-* and one count: release at posedge 17, counted 20..147, valid after posedge 147, and the
+* and one count: release at posedge 16, counted 19..146, valid after posedge 146, and the
 * run ends after posedge 148, where meas/count.py reads it.
 .include spice/int2.spice
 .include spice/tisra_mod.spice
