@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tisra_sigma.toml
 
-.PHONY: all rtl sizing layout test main signoff cm-recovery flow clean
+.PHONY: all rtl sizing layout test main signoff cm-recovery flow datasheet clean
 
 all: rtl layout
 
@@ -33,6 +33,14 @@ cm-recovery:
 # the sequencer through the stock OpenROAD flow (build/flow): prints its slack and violations
 flow:
 	$(PYTHON) -m flow.run
+
+# the datasheet's plots (docs/plots.py, needs matplotlib) from a finished sign-off run: the model run
+# at slow and every count window under SPEC; MODEL_RUN and COUNT_RUNS take them from other runs
+SPEC ?= build/signoff/tisra_sigma/spec
+MODEL_RUN ?= $(SPEC)/model/slow
+COUNT_RUNS ?= $(SPEC)/count
+datasheet:
+	$(PYTHON) -m docs.plots --model $(MODEL_RUN) --count $(COUNT_RUNS)
 
 clean:
 	rm -rf build
