@@ -124,7 +124,6 @@ def test_missing_inputs_exit_before_drawing(tmp_path):
 
 
 def test_count_plot_smoke(tmp_path):
-    pytest.importorskip("matplotlib")
     windows = [{"corner": "tt", "window": 1, "count": 97, "error": 1.0, "running": [0.5] * 127 + [1.0]},
                {"corner": "slow", "window": 1, "count": 97, "error": 1.0, "running": None}]
     plots.draw_counts(windows, "smoke", tmp_path / "counts.png")
