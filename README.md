@@ -26,28 +26,28 @@ sequencer count ones over fixed windows for the tester.
 int1_cds, the CDS first integrator with its OTA and DAC switches, is drawn (`layout/int1_cds.py`,
 `docs/int1_cds_layout.png`, 149 × 267 µm) and passes DRC and LVS; every bench that holds it simulates its
 extracted netlist, and the other blocks are schematics without wire loads (signoff's report calls such a
-mixed run "on the schematic"). Every figure below is from CI's run of `.ci/run` on a clean clone of 0db10c0
+mixed run "on the schematic"). Every figure below is from CI's run of `.ci/run` on a clean clone of a572d13
 (`signoff run -j 10`, whose report, build/signoff/tisra_sigma/report.json, and spec/values.csv are the
 record), on the circuits of this commit, except where the last column names another run. Each row that is
 not met or not built stands in `signoff/pending` with its reason.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| offset (mean ± 3σ, 30 samples) | ±0.5 mV | missed: −1.84 to +1.88 mV tt, −1.71 to +1.72 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 |
-| pm_int1 (each phase, phases held) | ≥ 55° | 93.1° / 90.2° tt, 93.0° / 90.3° slow, 93.0° / 89.9° fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 (both configurations) |
-| settling | ≤ 0.05 % | 2.5e-4 % tt, 2.1e-4 % slow, 6.7e-4 % fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 |
-| count_tt (windows 0 to 3) | ±2 counts | 0, +1, 0, 0 (64, 97, 32, 80 against 64, 96, 32, 80) | tt | extracted int1 core | CI at 0db10c0 |
-| count (windows 0 to 2) | ±3 counts | tt 0, +1, 0; slow 0, +1, +1 (64, 97, 33); fast 0, +1, 0 (64, 97, 32) | tt, slow, fast | extracted int1 core | CI at 0db10c0 |
-| idd | ≤ 100 µA at tt | 69.5 to 69.6 µA (46.6 µA at slow, 99.4 to 99.5 µA at fast, not judged) | tt | extracted int1 core | CI at 0db10c0 |
-| sndr_model | ≥ 76 dB at slow | not built: the model comes next | slow | model | none |
-| model_agree | ±2 counts | not built: the count windows print no model_diff | all | model | none |
-| snr_peak (stretch) | ≥ 80 dB | not built | all | model | none |
-| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | CI at 0db10c0 |
-| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast (lower phase) | tt, slow, fast | schematic | CI at 0db10c0 |
-| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | CI at 0db10c0 |
-| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | CI at 0db10c0 |
-| seq_bench, seq_reset | 0 | not built | tt | RTL | none |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns, 0 | not built | tt | routed | none |
+| offset (mean ± 3σ, 30 samples) | ±0.5 mV | missed: −1.84 to +1.88 mV tt, −1.71 to +1.72 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at a572d13 |
+| pm_int1 (each phase, phases held) | ≥ 55° | 93.1° / 90.2° tt, 93.0° / 90.3° slow, 93.0° / 89.9° fast | tt, slow, fast | extracted int1 core | CI at a572d13 (both configurations) |
+| settling | ≤ 0.05 % | 2.5e-4 % tt, 2.1e-4 % slow, 6.7e-4 % fast | tt, slow, fast | extracted int1 core | CI at a572d13 |
+| count_tt (windows 0 to 3) | ±2 counts | 0, +1, 0, 0 (64, 97, 32, 80 against 64, 96, 32, 80) | tt | extracted int1 core | CI at a572d13 |
+| count (windows 0 to 2) | ±3 counts | tt 0, +1, 0; slow 0, +1, +1 (64, 97, 33); fast 0, +1, 0 (64, 97, 32) | tt, slow, fast | extracted int1 core | CI at a572d13 |
+| idd | ≤ 100 µA at tt | 69.5 to 69.6 µA (46.6 µA at slow, 99.4 to 99.5 µA at fast, not judged) | tt | extracted int1 core | CI at a572d13 |
+| sndr_model | ≥ 76 dB at slow | met: 83.84 dB at slow (83.18 dB tt, 82.99 dB fast, not judged) | slow | model (parameters from block decks at the corner: extracted int1 core, other blocks schematic) | CI at a572d13 |
+| model_agree | ±2 counts | not built: the model exists, but the count windows do not run it yet, so they print no model_diff | all | model | none |
+| snr_peak (stretch) | ≥ 80 dB | 85.41 dB slow (at −2 dBFS), 84.59 dB tt, 84.86 dB fast | tt, slow, fast | model | CI at a572d13 |
+| noise (stretch, an estimate from .noise) | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | CI at a572d13 |
+| pm_int2 (each phase) | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast (lower phase) | tt, slow, fast | schematic | CI at a572d13 |
+| pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | CI at a572d13 |
+| startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | CI at a572d13 |
+| seq_bench, seq_reset | 0 | met: 0 failed checks of 272, 0 unknown output bits after reset | none (Icarus) | RTL with the ideal model | CI at a572d13 |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, 0 | met: setup slack 1898.1 ns (slow), hold slack 0.126 ns (fast; 0.373 ns slow), 0 violations; the 15 KLayout density rules, which a block alone can not meet before chip fill, are printed apart | slow and fast Liberty, 5 % derate | routed (stock OpenROAD flow) | CI at a572d13 |
 
 Each count window's sequencer count equals y counted in ngspice over the same decisions. A window costs
 about 205,000 time points and 2900 to 3000 s of a shared core (docs/failures.md), against the 20 minutes
@@ -62,7 +62,8 @@ and the comparator's nodes leave the rails by up to 0.92 V, 0.53 V and 0.37 V on
 ## Two commands on a fresh machine
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45,
-Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow), Python 3 with pytest, gdstk
+and matplotlib (the datasheet's plots), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
     make main     # the whole modulator at typical, its four windows side by side: prints their counts
     make test     # the measurement tests (pytest)
@@ -70,7 +71,7 @@ Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 `make main` builds the drawn int1 core (KLayout and gdstk) and runs the count bench under `signoff sim`
 at the typical corner, one run a window, four side by side; it prints, for each window, the sequencer's
 count, y counted in ngspice and the ideal, then `err_counts` and `idd_ua`. Each window takes about 50
-minutes of a core. The same four runs in CI at 0db10c0 printed:
+minutes of a core. The same four runs in CI at a572d13 printed:
 
     window 0: sequencer count 64, counted in ngspice 64, ideal 64    err_counts = 0   idd_ua = 69.463
     window 1: sequencer count 97, counted in ngspice 97, ideal 96    err_counts = 1   idd_ua = 69.573
@@ -145,16 +146,23 @@ to run one window a simulation.
 | `sizing/` | gm/ID sweeps of `sg13_hv_nmos` and `sg13_hv_pmos` and the OTA and bias sizing (`make sizing`) |
 | `benches/` | one plain ngspice deck a row of the specification, and `benches/blocks/` for block decks run by hand |
 | `meas/` | the measurements that the benches' post scripts run, with their tests in `tests/` |
-| `rtl/` | the sequencer and its d_cosim wrapper |
+| `rtl/` | the sequencer, its d_cosim wrapper, and in `rtl/tb/` its reset test and self-checking bench around the model (`make -C rtl seq`) |
+| `model/` | the real-number model `tisra_model.sv`, its bench `python3 -m model.run` (block decks at the corner give its parameters; SNDR and peak SNR in Icarus) and `python3 -m model.window` (one count window on the model) |
+| `flow/` | the sequencer through the stock OpenROAD flow on ihp-sg13g2, slow and fast corners with a 5 % derate (`make flow`) |
 | `signoff/` | the configurations (tisra_sigma: the rows; int1_core: the drawn core), the copies of the locked limits, and `pending` |
-| `docs/` | the review table (`review.md`) and the design failures met (`failures.md`) |
+| `docs/` | the datasheet (`datasheet.md`, its plots made by `docs/plots.py`, `make datasheet`), the review table (`review.md`) and the design failures met (`failures.md`) |
 
 ## Status
 
 int1_cds is drawn and signed off alone (`signoff/int1_core.toml`: DRC, LVS, pm_int1 on its extracted
 netlist); the other blocks are schematics. The whole modulator's count windows run to their ends at tt, slow
-and fast and meet count_tt, count and idd; a window costs about 50 minutes of a core. The offset row fails on
-the extracted core; its cause is found and a redraw is in progress (docs/failures.md). `signoff/pending`
-lists each row that is not met or not built, and each part of the specification still to come (the model,
-the sequencer bench and flow, two faults, the crossings, the rail excursions of R3-1 and the datasheet).
-`docs/review.md` holds the review table and `docs/failures.md` each design failure met so far.
+and fast and meet count_tt, count and idd; a window costs about 50 minutes of a core. The real-number model
+meets sndr_model from parameters that block decks give at each corner, and the sequencer passes its
+self-checking bench, its reset test and the stock OpenROAD flow. The offset row fails on the committed
+drawing of the int1 core; a redraw that meets it at all three corners, and a clock generator within its
+rails, are on branches, because with either of them some count windows stop on a NaN solution at isolated
+points (docs/failures.md; `count-stops` in signoff/pending). `signoff/pending` lists each row that is not
+met or not built, and each part of the specification still to come (the model's agreement with the
+count windows, the second circuit fault, the crossings, the rail excursions of R3-1). `docs/datasheet.md`
+is the datasheet; `docs/review.md` holds the review table and `docs/failures.md` each design failure met
+so far.

@@ -80,15 +80,10 @@ these circuits (see Pending).
 
 ## Performance
 
-A CI run on this commit is in progress. Its figures will replace those of the table below, each of which
-stands in this table alone. Until then the figures come from the runs listed here.
+Every figure in the table below comes from one run, CI's `.ci/run` on a clean clone of a572d13
+(`signoff run -j 10`; its report and spec/values.csv are the record), on the circuits, RTL and model of
+this document.
 
-| run | what was run |
-|---|---|
-| CI at 0db10c0 | CI's `.ci/run` on a clean clone of 0db10c0 (`signoff run -j 10`), whose circuits equal this commit's |
-| model bench | `signoff sim signoff/tisra_sigma.toml model` at each corner, on the circuits of this commit |
-| seq bench | `signoff sim signoff/tisra_sigma.toml seq` on the RTL of this commit, in Icarus |
-| flow | `signoff sim signoff/tisra_sigma.toml flow` on the RTL of this commit (the stock OpenROAD flow) |
 
 The view says what was simulated. "Extracted int1 core" means that the int1_cds core (OTA, CDS network,
 switches and DAC) is the netlist extracted from its drawn layout and every other block is a schematic;
@@ -96,34 +91,34 @@ sign-off calls such a mixed run "on the schematic". Rows marked stretch are prin
 
 | row | specification's limit | figure | corners | view | run | status |
 |---|---|---|---|---|---|---|
-| offset, mean ± 3σ of 30 fixed-seed mismatch samples | ±0.5 mV | −1.84 to +1.88 mV tt, −1.71 to +1.72 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 | missed |
-| pm_int1, each phase with the phase held | ≥ 55° | 93.1° / 90.2° tt, 93.0° / 90.3° slow, 93.0° / 89.9° fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 | met |
-| settling at the end of charge transfer | ≤ 0.05 % | 2.5e-4 % tt, 2.1e-4 % slow, 6.7e-4 % fast | tt, slow, fast | extracted int1 core | CI at 0db10c0 | met |
-| count_tt, windows 0 to 3 | ±2 counts | 0, +1, 0, 0 (64, 97, 32, 80 against 64, 96, 32, 80) | tt | extracted int1 core | CI at 0db10c0 | met |
-| count, windows 0 to 2 | ±3 counts | tt 0, +1, 0; slow 0, +1, +1 (64, 97, 33); fast 0, +1, 0 (64, 97, 32) | tt, slow, fast | extracted int1 core | CI at 0db10c0 | met |
-| idd, supply current from VDD | ≤ 100 µA at tt | 69.5 to 69.6 µA tt (46.6 µA slow, 99.4 to 99.5 µA fast, not judged) | tt | extracted int1 core | CI at 0db10c0 | met |
-| sndr_model, SNDR at −6 dBFS in 1 kHz | ≥ 76 dB at slow | 83.84 dB slow (83.18 dB tt, 82.99 dB fast, not judged) | slow | model, parameters from the extracted int1 core and schematics | model bench | met |
+| offset, mean ± 3σ of 30 fixed-seed mismatch samples | ±0.5 mV | −1.84 to +1.88 mV tt, −1.71 to +1.72 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at a572d13 | missed |
+| pm_int1, each phase with the phase held | ≥ 55° | 93.1° / 90.2° tt, 93.0° / 90.3° slow, 93.0° / 89.9° fast | tt, slow, fast | extracted int1 core | CI at a572d13 | met |
+| settling at the end of charge transfer | ≤ 0.05 % | 2.5e-4 % tt, 2.1e-4 % slow, 6.7e-4 % fast | tt, slow, fast | extracted int1 core | CI at a572d13 | met |
+| count_tt, windows 0 to 3 | ±2 counts | 0, +1, 0, 0 (64, 97, 32, 80 against 64, 96, 32, 80) | tt | extracted int1 core | CI at a572d13 | met |
+| count, windows 0 to 2 | ±3 counts | tt 0, +1, 0; slow 0, +1, +1 (64, 97, 33); fast 0, +1, 0 (64, 97, 32) | tt, slow, fast | extracted int1 core | CI at a572d13 | met |
+| idd, supply current from VDD | ≤ 100 µA at tt | 69.5 to 69.6 µA tt (46.6 µA slow, 99.4 to 99.5 µA fast, not judged) | tt | extracted int1 core | CI at a572d13 | met |
+| sndr_model, SNDR at −6 dBFS in 1 kHz | ≥ 76 dB at slow | 83.84 dB slow (83.18 dB tt, 82.99 dB fast, not judged) | slow | model, parameters from the extracted int1 core and schematics | CI at a572d13 | met |
 | model_agree, model against transistors | ±2 counts | not built: the count windows do not run the model yet | tt, slow, fast | model and extracted int1 core | none | not built |
-| snr_peak (stretch) | ≥ 80 dB | 85.41 dB slow, 84.59 dB tt, 84.86 dB fast | tt, slow, fast | model, parameters from the extracted int1 core and schematics | model bench | met |
-| noise (stretch), input-referred in band, an estimate from .noise | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | CI at 0db10c0 | met |
-| pm_int2, each phase | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast (lower phase) | tt, slow, fast | schematic | CI at 0db10c0 | met |
-| pm_cmfb, both OTAs, each phase | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | CI at 0db10c0 | met |
-| startup, bias current 100 µs after VDD ramps of 1 µs and 1 ms | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | CI at 0db10c0 | met |
-| seq_bench, failed checks of the sequencer's bench | 0 | 0 | no analog corner | RTL in Icarus | seq bench | met |
-| seq_reset, unknown outputs after reset | 0 | 0 | no analog corner | RTL in Icarus | seq bench | met |
-| flow_setup, worst setup slack | ≥ 0 ns | 1898.1 ns (slow) | slow and fast Liberty, 5 % derate | routed | flow | met |
-| flow_hold, worst hold slack | ≥ 0 ns | 0.126 ns fast (0.373 ns slow) | slow and fast Liberty, 5 % derate | routed | flow | met |
-| flow_drc, routing and DRC violations | 0 | 0 (the KLayout density rules are reported apart, see Sequencer) | slow and fast Liberty | routed | flow | met |
+| snr_peak (stretch) | ≥ 80 dB | 85.41 dB slow, 84.59 dB tt, 84.86 dB fast | tt, slow, fast | model, parameters from the extracted int1 core and schematics | CI at a572d13 | met |
+| noise (stretch), input-referred in band, an estimate from .noise | ≤ 2 µV/√Hz | 0.68 tt, 0.60 slow, 0.75 fast | tt, slow, fast | schematic | CI at a572d13 | met |
+| pm_int2, each phase | ≥ 45° | 78.7° tt, 80.1° slow, 77.0° fast (lower phase) | tt, slow, fast | schematic | CI at a572d13 | met |
+| pm_cmfb, both OTAs, each phase | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | CI at a572d13 | met |
+| startup, bias current 100 µs after VDD ramps of 1 µs and 1 ms | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | CI at a572d13 | met |
+| seq_bench, failed checks of the sequencer's bench | 0 | 0 | no analog corner | RTL in Icarus | CI at a572d13 | met |
+| seq_reset, unknown outputs after reset | 0 | 0 | no analog corner | RTL in Icarus | CI at a572d13 | met |
+| flow_setup, worst setup slack | ≥ 0 ns | 1898.1 ns (slow) | slow and fast Liberty, 5 % derate | routed | CI at a572d13 | met |
+| flow_hold, worst hold slack | ≥ 0 ns | 0.126 ns fast (0.373 ns slow) | slow and fast Liberty, 5 % derate | routed | CI at a572d13 | met |
+| flow_drc, routing and DRC violations | 0 | 0 (the KLayout density rules are reported apart, see Sequencer) | slow and fast Liberty | routed | CI at a572d13 | met |
 
 The count windows run the whole modulator as transistors with the sequencer in `d_cosim`, one window a run,
-from a VDD ramp. In every window of CI at 0db10c0 the sequencer's count equalled y counted in ngspice over
+from a VDD ramp. In every window of CI at a572d13 the sequencer's count equalled y counted in ngspice over
 the same 128 decisions. A window costs about 205,000 time points and 2900 to 3000 s of a shared core.
 
 Three measurements have no row. int1's transfer at slow gives a gain error of +0.051 % and a bow of
 0.10 mV referred to the input (schematic of int1_cds, an earlier run of its transfer bench). int2's
 bottom-plate sampling takes under 1e-6 of o1's movement in the non-overlap gap (schematic, an earlier run).
 The p/n stray differences of the extracted core are below 0.07 fF on n0, vg, int and the Cin bottoms
-(printed by the offset runs of CI at 0db10c0).
+(printed by the offset runs of CI at a572d13).
 
 ## Plots
 
@@ -132,7 +127,7 @@ sign-off run. It runs the
 model again in Icarus with the parameters that the model run wrote, since the model and its noise seed are
 deterministic, and it stops unless its SNDR at −6 dBFS and its peak SNR equal what that run printed. The
 count plot reads each count run's `post.log` and its waveform record. The plots of this commit come from the
-runs named under each, which are not yet CI's.
+runs of CI at a572d13.
 
 ![Output spectrum at −6 dBFS](model_spectrum.png)
 
@@ -150,11 +145,8 @@ the difference being the harmonics in band.
 ![Count windows against the ideal](count_windows.png)
 
 Ones counted so far in a window less the ideal share k(1 + u)/2 after decision k, and the sequencer's count
-less the ideal 64(1 + u) at the end. This plot comes from one window only, window 1 (u = +1/2) at tt, run by
-`signoff sim signoff/tisra_sigma.toml count` on a copy of the project with the candidate clock generator of
-design review R3-1, which is not the clkgen of this commit (Design failures, section Clocks, comparator and
-level shifters). Its count was 97 against the ideal 96, as in CI at 0db10c0 on this commit's clkgen. The
-plot of all ten windows at the three corners waits for CI's run.
+less the ideal 64(1 + u) at the end, for the ten count windows of CI at a572d13 (whole modulator:
+extracted int1 core, other blocks schematic; the sequencer in d_cosim).
 
 ## Test mode
 
@@ -223,8 +215,8 @@ rises, inside its window (Design failures, section Clocks, comparator and level 
 
 The sequencer goes through the stock OpenROAD flow of the kit with `sg13g2` standard cells, timed at the slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners in one run. Its slacks and violations are in the
-table above. The routed block is 143.4 µm square, with 3847 µm² of cells at 34 % utilisation (the reports of
-a `make flow` run of the same RTL and configuration, which gave the same slacks). The kit's KLayout deck flags
+table above. The routed block is 143.4 µm square, with 3847 µm² of cells at 34 % utilisation (the flow's final
+report in CI at a572d13). The kit's KLayout deck flags
 the global density and coverage rules of 15 layers over the block. These hold over a whole chip with its
 fill, which a 143 µm block cannot meet alone, so they are reported on their own line and not counted as
 violations. They must be met at chip level with the kit's fill (Design failures, section Sequencer flow).
