@@ -215,7 +215,7 @@ rises, inside its window (Design failures, section Clocks, comparator and level 
 
 The sequencer goes through the stock OpenROAD flow of the kit with `sg13g2` standard cells, timed at the slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners in one run. Its slacks and violations are in the
-table above. The routed block is 143.4 µm square, with 3847 µm² of cells at 34 % utilisation (the flow's final
+table above. The routed block is 143.4 µm square, with 3847 µm² of cells at 34 % utilisation (the flow's floorplan log and final
 report in CI at a572d13). The kit's KLayout deck flags
 the global density and coverage rules of 15 layers over the block. These hold over a whole chip with its
 fill, which a 143 µm block cannot meet alone, so they are reported on their own line and not counted as
