@@ -35,7 +35,7 @@ row names the extracted int1 core (drawn by layout/int1_cds.py, extracted by sig
 | FC-5 | model_agree could not see the transistors' count | the count windows are to print model_diff | model_agree | the model is built (model/tisra_model.sv; `python3 -m model.window` prints a window's count: 65, 96, 32, 81 ideal) but the count windows do not run it yet, so model_agree stays in signoff/pending |
 | FC-6 | the CDS fault was not enabled | enabled on the offset row; the layout script draws the switch from the schematic, so the extracted core carries the slip | `[[fault]]` int1_late_cint_switch in tisra_sigma.toml | planted; at tt without mismatch it moves the extracted offset to +2.91 mV, but CI's faults check found the offset row failing without it (DR-1), so it catches nothing yet and is listed in `signoff/pending` |
 | FC-7 | `make main` took over 75 minutes | `make main` runs the four tt windows side by side (`-j 4`) | timed once | the windows run to their counts (R3-3); each takes about 50 minutes of a core, so `make main` takes about 50 minutes with four cores |
-| FC-8 | the plan's a1 = b1 = 0.5 against built 0.2 | the model is to use the built coefficients | sndr_model | met: the model uses a1 = b1 = 0.2, c2 = 0.625, b2 = 0.25 and the circuit's timing (both integrators delay; docs/failures.md, section Model); sndr_model 83.79 dB at slow (model bench under `signoff sim`, parameters from block decks at slow) |
+| FC-8 | the plan's a1 = b1 = 0.5 against built 0.2 | the model is to use the built coefficients | sndr_model | met: the model uses a1 = b1 = 0.2, c2 = 0.625, b2 = 0.25 and the circuit's timing (both integrators delay; docs/failures.md, section Model); sndr_model 83.84 dB at slow (CI at a572d13, parameters from block decks at slow) |
 | FC-9 | int1 froze vg on the same edge as the bottom plates | late phase ph1l for int1's input and DAC ϕ1 switches (clkgen), Chold switches on ph1 | `benches/int1tf.sp` (bench int1tf, no row): x1 step per clock at seven levels, phases from the transistor clkgen | gain error +0.051 %, bow 0.10 mV (input) at slow; +0.064 % and 0.13 mV at tt; +0.080 % and 0.19 mV at fast (run with benches/blocks/run.py and once under `signoff sim` at slow, schematic int1_cds) |
 
 ## Review of the drawn core
@@ -43,7 +43,7 @@ row names the extracted int1 core (drawn by layout/int1_cds.py, extracted by sig
 | id | failing case | fix | test or run | result |
 |---|---|---|---|---|
 | R3-1 | clkgen's internal nodes (and ls_up's n1, n2 and cmp_sa's stack nodes) leave the rails by up to 0.9 V at every clock edge | delay cells charging MOS capacitors whose far terminals sit on the rails, no weak node driving a gate whose drain swings, phase timing kept | the clkgen, ls and cmp_sa block benches print `rail_above_v` and `rail_below_v` over every node (`meas/rails.py`, tested in tests/test_rails.py), at tt, slow and fast | not met in the circuits: spice/ gives clkgen 0.82 / 0.69 V at tt (0.92 / 0.84 V at fast), ls_up 0.48 to 0.53 V below ground, cmp_sa 0.25 to 0.37 V. A clkgen redesign (branch r3-cand) is within 0.15 / 0.11 V at tt, 0.16 / 0.08 at slow and 0.15 / 0.14 at fast on its block bench with the phase timing kept, but with it (and the R3-2 redraw) four of CI's ten count windows stopped at knife-edge points (docs/failures.md; count-stops in signoff/pending), so it is not in spice/; the ls_up and cmp_sa redesigns stopped the whole modulator earlier |
-| R3-2 | offset fails on the extracted core (σ about 0.6 mV) through strays in channel 1: ph1e to the cascode bias vbnc, and n0 and vg to o1, h3 and h4 | ground tracks between clock and bias tracks, n0 and vg shielded | the offset row with 30 samples at three corners on the re-extracted core; the CDS suppression run before and after (docs/failures.md) | met on the redrawn core, not yet in layout/: a CI run on a clean clone of 2f25f89 gave −0.351 to +0.245 mV (tt), −0.293 to +0.202 (slow), −0.454 to +0.322 (fast), 30 samples each, CDS suppression 70.7 against 9.35; with the redraw alone three tt count windows stopped in the supply ramp and with the clkgen redesign too four of ten stopped (count-stops), so layout/ keeps the committed drawing (−1.84 to +1.92 mV) and offset stays in signoff/pending |
+| R3-2 | offset fails on the extracted core (σ about 0.6 mV) through strays in channel 1: ph1e to the cascode bias vbnc, and n0 and vg to o1, h3 and h4 | ground tracks between clock and bias tracks, n0 and vg shielded | the offset row with 30 samples at three corners on the re-extracted core; the CDS suppression run before and after (docs/failures.md) | met on the redrawn core, not yet in layout/: a CI run on a clean clone of 2f25f89 gave −0.351 to +0.245 mV (tt), −0.293 to +0.202 (slow), −0.454 to +0.322 (fast), 30 samples each, CDS suppression 70.7 against 9.35; with the redraw alone three tt count windows stopped in the supply ramp and with the clkgen redesign too four of ten stopped (count-stops), so layout/ keeps the committed drawing (−1.92 to +1.91 mV at worst, CI at a572d13) and offset stays in signoff/pending |
 | R3-3 | every count window stopped at 126 µs with 'timestep too small' | an 18 ns step limit in benches/count.sp, the time it needs, every window judged in CI | count_tt, count and idd in CI's `signoff run`; a window's minutes, points, rejected points and iterations in docs/failures.md | met: CI on a clean clone of 0db10c0, every window to its count on the extracted core (tt 64, 97, 32, 80 against 64, 96, 32, 80; slow 64, 97, 33; fast 64, 97, 32), idd 69.5 to 69.6 µA at tt; about 205,000 points, a quarter rejected, and 2900 to 3000 s of a shared core a window (docs/failures.md); the cost target of 20 minutes is not met (signoff/pending: run-time) |
 | R3-4 | the README's figures did not name their run and view | every figure names its run and view; a judged row's figure is CI's | the README read against the last CI report | the README's table names the run and view of each figure (this commit) |
 | R3-5 | `make main` printed no count | `make main` runs the four tt windows and prints their counts against the ideal | `make main` on a clean clone, quoted in the README | the four tt windows print their counts against the ideal (CI's runs of the same bench, quoted in the README); `make main` itself was not run on a clean clone of this commit |
