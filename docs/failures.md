@@ -362,3 +362,11 @@ NTF (1 − z⁻¹)² with b2 = 2·b1·c2. `model/tisra_model.sv` follows the cir
 at −6 dBFS (about 82.5 dB with the equation as written, from a Python check of the two loops; the
 architecture quotes 81.0 dB); the window counts are the same either way.
 
+**Two slips tried as the second circuit fault did not move the model's SNDR.** The fault that the
+specification asks for must fail a row of the model. On copies of the project, with the model bench at
+slow (`signoff sim ... model --corner slow`): ota_fc's NMOS sinks with their gates on ibias instead of the
+CMFB's cmc gave sndr_db 84.31 dB, and the NMOS cascode bias diode with its W and L swapped (4/0.5 µm for
+0.5/4 µm) gave 84.08 dB, against 83.84 dB as committed and the 76 dB limit: the leak, settling and noise
+that the model takes from its block decks change too little. The fault is still to be found
+(`faults` in `signoff/pending`).
+
