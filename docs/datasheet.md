@@ -293,4 +293,3 @@ Each item below stands in the project's list of pending items under the same nam
 | DR-2 | the common-mode recovery run (about 18 ms of the int1 core at fast) has not been run on this circuit |
 | R3-1 | nodes of clkgen, ls_up and cmp_sa leave the rails by up to 0.92 V, 0.53 V and 0.37 V on their block benches; the redesigns tried are not in the circuits yet |
 | count-stops | the count windows stop with "timestep too small" at isolated points that move with any circuit change; the circuits of this commit run all ten windows |
-| datasheet | this datasheet is a first cut: its figures and plots come from the runs named above, not yet from CI's run on this commit |
