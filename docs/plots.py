@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 
 from meas import sndr, wrdata
-from meas.count import FIRST_COUNTED, WINDOW
+from meas.count import WINDOW, first_counted, logic_threshold
 from meas.wave import falling_edges, rising_edges, value_at
 from model import run as model_run
 from model import sim
@@ -170,17 +170,12 @@ def running_error(data, u):
     mod_rst, as meas.count does.
     """
     time = wrdata.column(data, "time")
-    threshold = wrdata.column(data, "v(vddd)")[-1] / 2
-    if threshold <= 0.2:
-        raise wrdata.DataError(f"vddd is {2 * threshold:g} V at the end of the record")
+    threshold = logic_threshold(data)
     clock = rising_edges(time, wrdata.column(data, "v(clk)"), threshold)
     releases = falling_edges(time, wrdata.column(data, "v(mod_rst)"), threshold)
     if not releases:
         raise wrdata.DataError("mod_rst is never released")
-    dropped = max((index for index, edge in enumerate(clock) if edge <= releases[-1]), default=None)
-    if dropped is None:
-        raise wrdata.DataError("no clock edge before the release of mod_rst")
-    first = dropped + FIRST_COUNTED
+    first = first_counted(clock, releases[-1])
     if first + WINDOW > len(clock):
         raise wrdata.DataError(f"the record ends {first + WINDOW - len(clock)} clocks before the window does")
     y = wrdata.column(data, "v(yd)")

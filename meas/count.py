@@ -21,6 +21,22 @@ def bits_at(time, data, names, when, threshold):
     return value
 
 
+def logic_threshold(data):
+    """Half of vddd at the end of the record, where the digital signals are read."""
+    threshold = wrdata.column(data, "v(vddd)")[-1] / 2
+    if threshold <= 0.2:
+        raise wrdata.DataError(f"vddd is {2 * threshold:g} V at the end of the record")
+    return threshold
+
+
+def first_counted(clock, release):
+    """Index of the first counted posedge: FIRST_COUNTED after the one at which mod_rst was dropped."""
+    dropped = [index for index, edge in enumerate(clock) if edge <= release]
+    if not dropped:
+        raise wrdata.DataError("no clock edge before the release of mod_rst")
+    return dropped[-1] + FIRST_COUNTED
+
+
 def windows(data, inputs):
     """One dict a window that the sequencer reported with valid.
 
@@ -28,9 +44,7 @@ def windows(data, inputs):
     over the 128 posedges that start 3 posedges after the one at which mod_rst was dropped.
     """
     time = wrdata.column(data, "time")
-    threshold = wrdata.column(data, "v(vddd)")[-1] / 2
-    if threshold <= 0.2:
-        raise wrdata.DataError(f"vddd is {2 * threshold:g} V at the end of the record")
+    threshold = logic_threshold(data)
     clock = rising_edges(time, wrdata.column(data, "v(clk)"), threshold)
     if len(clock) < WINDOW + FIRST_COUNTED + 2:
         raise wrdata.DataError(f"only {len(clock)} clock edges in the record")
@@ -60,9 +74,7 @@ def _window(time, data, clock, index, releases, y, supply, threshold, inputs):
     before = [release for release in releases if release < edge]
     if not before:
         raise wrdata.DataError(f"window {number}: no mod_rst release before its valid")
-    release = before[-1]
-    dropped = max(i for i, clock_edge in enumerate(clock) if clock_edge <= release)
-    first = dropped + FIRST_COUNTED
+    first = first_counted(clock, before[-1])
     last = first + WINDOW - 1
     if last >= index:
         raise wrdata.DataError(f"window {number}: valid came before its 128th decision")
