@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy
 
 from meas import sndr, wrdata
-from meas.count import WINDOW, first_counted, logic_threshold
+from meas.count import WINDOW, first_counted, logic_threshold, y_delays
 from meas.wave import falling_edges, rising_edges, value_at
 from model import run as model_run
 from model import sim
@@ -187,7 +187,8 @@ def running_error(data, u):
 
 
 def count_windows(folder):
-    """Every count run under folder, with its running error where its record is there."""
+    """Every count run under folder, with its running error and y's delays after clk where its
+    record is there."""
     folders = sorted(path for path in Path(folder).glob("*_window_*") if path.is_dir())
     if not folders:
         raise PlotError(f"{folder}: no count runs (CORNER_window_N folders)")
@@ -195,14 +196,28 @@ def count_windows(folder):
     for path in folders:
         result = read_window(path)
         record = path / "count.txt"
-        result["running"] = None
+        result["running"] = result["y_delays"] = None
         if record.is_file():
-            result["running"] = running_error(wrdata.read(record), WINDOW_INPUTS[result["window"]])
+            data = wrdata.read(record)
+            result["running"] = running_error(data, WINDOW_INPUTS[result["window"]])
+            result["y_delays"] = y_delays(data)
             if abs(result["running"][-1] - result["error"]) > 1e-9:
                 raise PlotError(f"{record}: {result['running'][-1]:g} counts off at the end, post.log says "
                                 f"{result['error']:g}")
         windows.append(result)
     return windows
+
+
+def y_delay_by_corner(windows):
+    """{corner: (earliest, latest, changes, records)} of y's delay after clk over the windows with records."""
+    corners = {}
+    for window in windows:
+        if window["y_delays"] is None:
+            continue
+        low, high, changes, records = corners.get(window["corner"], (math.inf, -math.inf, 0, 0))
+        corners[window["corner"]] = (min(low, *window["y_delays"]), max(high, *window["y_delays"]),
+                                     changes + len(window["y_delays"]), records + 1)
+    return corners
 
 
 # ---- drawing ----
@@ -318,6 +333,9 @@ def main(argv=None):
     for window in windows:
         print(f"count {window['corner']} window {window['window']}: {window['count']} against "
               f"{window['ideal']:g}" + ("" if window["running"] is not None else " (no record, end point only)"))
+    for corner, (low, high, changes, records) in y_delay_by_corner(windows).items():
+        print(f"y after clk rises at {corner}: {low * 1e9:.1f} to {high * 1e9:.1f} ns "
+              f"({changes} changes of y in {records} window records)")
     for name in ("model_spectrum.png", "model_sndr.png", "count_windows.png"):
         print(f"wrote {arguments.out / name}")
     return 0

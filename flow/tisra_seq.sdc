@@ -6,11 +6,13 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 1.0 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# y from ls_dn: 20 ns min, 1 us max after clk rising
-set_input_delay -clock clk -min 20.0 [get_ports y]
+# y from ls_dn, 1 us max after clk rising. y follows clk rising by the comparator strobe's delay
+# (the datasheet's section Sequencer has it from the count windows' records); 5 ns min lies below
+# the earliest with room for the fast, cold, 3.6 V crossing, which CI does not run
+set_input_delay -clock clk -min 5.0 [get_ports y]
 set_input_delay -clock clk -max 1000.0 [get_ports y]
 
-# tester inputs are slow, so they get the same window as y
+# tester inputs are slow: 20 ns to 1 us after clk rising
 set tester_inputs [get_ports {rst_n start first[*]}]
 set_input_delay -clock clk -min 20.0 $tester_inputs
 set_input_delay -clock clk -max 1000.0 $tester_inputs

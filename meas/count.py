@@ -37,6 +37,32 @@ def first_counted(clock, release):
     return dropped[-1] + FIRST_COUNTED
 
 
+def y_delays(data):
+    """Time from each rising crossing of clk to each change of y that follows it, in seconds.
+
+    Every change of y (v(yd) crossing vddd/2 either way) after the last release of mod_rst is
+    taken, each against the last rising crossing of clk before it.
+    """
+    time = wrdata.column(data, "time")
+    threshold = logic_threshold(data)
+    clock = rising_edges(time, wrdata.column(data, "v(clk)"), threshold)
+    releases = falling_edges(time, wrdata.column(data, "v(mod_rst)"), threshold)
+    if not releases:
+        raise wrdata.DataError("mod_rst is never released")
+    y = wrdata.column(data, "v(yd)")
+    changes = sorted(edge for edge in rising_edges(time, y, threshold) + falling_edges(time, y, threshold)
+                     if edge > releases[-1])
+    if not changes:
+        raise wrdata.DataError("y does not change after the release of mod_rst")
+    delays = []
+    for change in changes:
+        before = [edge for edge in clock if edge < change]
+        if not before:
+            raise wrdata.DataError(f"y changes at {change:g} s with no rising clk before it")
+        delays.append(change - before[-1])
+    return delays
+
+
 def windows(data, inputs):
     """One dict a window that the sequencer reported with valid.
 

@@ -121,7 +121,8 @@ Xp2b p2b p2d vdd vss clkgen_inv
 Xq rc p2d p2b rst_q vdd vss clkgen_latch
 Xpc ph2 rr rst_q pc0 vdd vss clkgen_nor3
 Xpc1 pc0 pc1 vdd vss clkgen_inv
-* about 5 ns after ph2 is off, which keeps y about 20 ns behind clk rising
+* two 2.6 ns stages: phc rises about 5 ns after ph2 is off, so the comparator strobes
+* only once the phase 2 switches are open
 Xpc2 pc1 pc2 vdd vss clkgen_dly
 Xpc3 pc2 phc vdd vss clkgen_inv
 .ends clkgen

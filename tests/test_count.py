@@ -135,3 +135,46 @@ def test_no_valid_fails(tmp_path):
     path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]))
     with pytest.raises(wrdata.DataError):
         count.windows(wrdata.read(path), {0: 0.0})
+
+
+def y_record(tmp_path, y_late, name="y.txt"):
+    path = tmp_path / name
+    records.count_record(path, [window(0, 10, range(13, 141, 3))], y_late=y_late)
+    return wrdata.read(path)
+
+
+def test_y_delay_known_answer(tmp_path):
+    # y's edge starts 14 ns after the clk edge crosses vddd/2 and crosses it EDGE/2 later
+    delays = count.y_delays(y_record(tmp_path, lambda k: 14e-9))
+    assert len(delays) == 2 * len(range(13, 141, 3))
+    assert min(delays) == pytest.approx(14e-9 + records.EDGE / 2, abs=1e-12)
+    assert max(delays) == pytest.approx(14e-9 + records.EDGE / 2, abs=1e-12)
+
+
+def test_y_delay_from_rising_clk_not_falling(tmp_path):
+    # 2.1 us after clk rises is 0.1 us after it falls: still counted from the rising edge
+    delays = count.y_delays(y_record(tmp_path, lambda k: 2.1e-6))
+    assert min(delays) == pytest.approx(2.1e-6 + records.EDGE / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("early_first", [True, False])
+def test_y_delay_spread_in_both_orders(tmp_path, early_first):
+    def late(k):
+        return 10e-9 if (k % 2 == 0) == early_first else 30e-9
+    delays = count.y_delays(y_record(tmp_path, late, f"y{early_first}.txt"))
+    assert min(delays) == pytest.approx(10e-9 + records.EDGE / 2, abs=1e-12)
+    assert max(delays) == pytest.approx(30e-9 + records.EDGE / 2, abs=1e-12)
+
+
+def test_y_delay_needs_a_release_and_a_change(tmp_path):
+    path = tmp_path / "still.txt"
+    records.count_record(path, [window(0, 10, [])])
+    with pytest.raises(wrdata.DataError, match="does not change"):
+        count.y_delays(wrdata.read(path))
+    data = y_record(tmp_path, lambda k: 14e-9)
+    data["v(mod_rst)"] = [0.0] * len(data["v(mod_rst)"])
+    with pytest.raises(wrdata.DataError, match="never released"):
+        count.y_delays(data)
+    del data["v(yd)"]
+    with pytest.raises(wrdata.DataError):
+        count.y_delays(data)

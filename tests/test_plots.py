@@ -85,6 +85,25 @@ def test_record_must_agree_with_post_log(tmp_path):
         plots.count_windows(tmp_path)
 
 
+def test_y_delays_by_corner_from_records(tmp_path):
+    # window 1 records at tt (y 14 ns after the clk edge starts, crossing 2.5 ns later) and at fast
+    # (30 ns for the rise after posedge 12, 10 ns for the fall after posedge 110), and a slow run with
+    # no record, which gives no figure
+    text = "window 1: sequencer count 98, counted in ngspice 98, ideal 96\nerr_counts = 2\nidd_ua = 69.5\n"
+    window = {"number": 1, "release": 10, "ones": set(range(13, 13 + 98)), "count": 98, "valid": 141}
+    records.count_record(window_run(tmp_path, "tt_window_1.0", text) / "count.txt", [window],
+                         y_late=lambda k: 14e-9)
+    records.count_record(window_run(tmp_path, "fast_window_1.0", text) / "count.txt", [window],
+                         y_late=lambda k: 10e-9 if k > 50 else 30e-9)
+    window_run(tmp_path, "slow_window_1.0", text)
+    corners = plots.y_delay_by_corner(plots.count_windows(tmp_path))
+    assert sorted(corners) == ["fast", "tt"]
+    assert corners["tt"][:2] == pytest.approx((16.5e-9, 16.5e-9), abs=1e-12)
+    assert corners["fast"][:2] == pytest.approx((12.5e-9, 32.5e-9), abs=1e-12)
+    # y rises after posedge 12 and falls after posedge 110
+    assert corners["tt"][2:] == (2, 1)
+
+
 def test_parameters_read(tmp_path):
     (tmp_path / "model_parameters.json").write_text(json.dumps({"VDD": 3.0, "LEAK1": 3.5e-5, "SEED": 1}))
     assert plots.read_parameters(tmp_path) == {"VDD": 3.0, "LEAK1": 3.5e-5, "SEED": 1}

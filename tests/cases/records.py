@@ -13,14 +13,15 @@ def write(path, columns):
             out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e-6, asked=None):
+def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e-6, asked=None, y_late=None):
     """A count-bench record.
 
     windows: list of dicts with keys release (posedge index k at which mod_rst is dropped),
     ones (set of posedge indices at which y is high), number, count (what the sequencer reports),
     valid (posedge index after which valid is high for one clock). asked is the window the deck
     selects (v(wsel)); by default the first window's number.
-    Digital outputs change `late` after a posedge; y is sampled at the posedges.
+    Digital outputs change `late` after a posedge; y is sampled at the posedges. y_late(k), where
+    given, is when y changes after posedge k instead (its edge crosses vddd/2 EDGE/2 later).
     """
     clocks = clocks or max(window["valid"] for window in windows) + 4
     high_y = set().union(*(window["ones"] for window in windows))
@@ -40,19 +41,22 @@ def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e
 
     for k in range(clocks):
         start = k * PERIOD
-        points = [start - EDGE / 2, start + EDGE / 2, start + late, start + late + EDGE,
-                  start + PERIOD / 2 - EDGE / 2, start + PERIOD / 2 + EDGE / 2]
+        late_y = late if y_late is None else y_late(k)
+        points = sorted({start - EDGE / 2, start + EDGE / 2, start + late, start + late + EDGE,
+                         start + late_y, start + late_y + EDGE,
+                         start + PERIOD / 2 - EDGE / 2, start + PERIOD / 2 + EDGE / 2})
         for when in points:
             if when < 0:
                 continue
             phase = when - start
-            clk = 1.0 if EDGE / 2 <= phase < PERIOD / 2 else 0.0
+            clk = 1.0 if EDGE / 2 - 1e-15 <= phase < PERIOD / 2 else 0.0
             if phase < 0:
                 clk = 0.0
-            settled = phase >= late + EDGE
+            # a point written at start + late + EDGE is after the change, whatever the rounding
+            settled = phase >= late + EDGE - 1e-15
             rst, valid, count, number = state(k if settled else k - 1)
             # y as sampled at posedge k was set after posedge k-1
-            y = 1.0 if (k + (1 if phase >= late + EDGE else 0)) in high_y else 0.0
+            y = 1.0 if (k + (1 if phase >= late_y + EDGE - 1e-15 else 0)) in high_y else 0.0
             times.append(when)
             columns["v(clk)"].append(clk * vddd)
             columns["v(vddd)"].append(vddd)
