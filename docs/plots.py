@@ -18,8 +18,8 @@ from pathlib import Path
 import numpy
 
 from meas import sndr, wrdata
-from meas.count import WINDOW, first_counted, logic_threshold, y_delays
-from meas.wave import falling_edges, rising_edges, value_at
+from meas.count import WINDOW, first_counted, last_run, y_delays
+from meas.wave import value_at
 from model import run as model_run
 from model import sim
 
@@ -169,13 +169,8 @@ def running_error(data, u):
     The count bench holds one window a run, so its window is counted from the last release of
     mod_rst, as meas.count does.
     """
-    time = wrdata.column(data, "time")
-    threshold = logic_threshold(data)
-    clock = rising_edges(time, wrdata.column(data, "v(clk)"), threshold)
-    releases = falling_edges(time, wrdata.column(data, "v(mod_rst)"), threshold)
-    if not releases:
-        raise wrdata.DataError("mod_rst is never released")
-    first = first_counted(clock, releases[-1])
+    time, threshold, clock, release = last_run(data)
+    first = first_counted(clock, release)
     if first + WINDOW > len(clock):
         raise wrdata.DataError(f"the record ends {first + WINDOW - len(clock)} clocks before the window does")
     y = wrdata.column(data, "v(yd)")

@@ -37,21 +37,27 @@ def first_counted(clock, release):
     return dropped[-1] + FIRST_COUNTED
 
 
-def y_delays(data):
-    """Time from each rising crossing of clk to each change of y that follows it, in seconds.
-
-    Every change of y (v(yd) crossing vddd/2 either way) after the last release of mod_rst is
-    taken, each against the last rising crossing of clk before it.
-    """
+def last_run(data):
+    """(time, threshold, clk's rising crossings, the last release of mod_rst) of a one-window record."""
     time = wrdata.column(data, "time")
     threshold = logic_threshold(data)
     clock = rising_edges(time, wrdata.column(data, "v(clk)"), threshold)
     releases = falling_edges(time, wrdata.column(data, "v(mod_rst)"), threshold)
     if not releases:
         raise wrdata.DataError("mod_rst is never released")
+    return time, threshold, clock, releases[-1]
+
+
+def y_delays(data):
+    """Time from each rising crossing of clk to each change of y that follows it, in seconds.
+
+    Every change of y (v(yd) crossing vddd/2 either way) after the last release of mod_rst is
+    taken, each against the last rising crossing of clk before it.
+    """
+    time, threshold, clock, release = last_run(data)
     y = wrdata.column(data, "v(yd)")
     changes = sorted(edge for edge in rising_edges(time, y, threshold) + falling_edges(time, y, threshold)
-                     if edge > releases[-1])
+                     if edge > release)
     if not changes:
         raise wrdata.DataError("y does not change after the release of mod_rst")
     delays = []
