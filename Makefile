@@ -35,7 +35,8 @@ flow:
 	$(PYTHON) -m flow.run
 
 # the datasheet's plots (docs/plots.py, needs matplotlib) from a finished sign-off run: the model run
-# at slow and every count window under SPEC; MODEL_RUN and COUNT_RUNS take them from other runs
+# at slow and every count window under SPEC; MODEL_RUN and COUNT_RUNS take them from other runs.
+# It also prints y's delays after clk from the count windows' records.
 SPEC ?= build/signoff/tisra_sigma/spec
 MODEL_RUN ?= $(SPEC)/model/slow
 COUNT_RUNS ?= $(SPEC)/count

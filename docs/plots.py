@@ -204,14 +204,19 @@ def count_windows(folder):
 
 
 def y_delay_by_corner(windows):
-    """{corner: (earliest, latest, changes, records)} of y's delay after clk over the windows with records."""
+    """{corner: {"run": (earliest, latest, changes, records), "reset": (...)}} of y's delays over the
+    windows with records: after clk rises while the modulator runs, and after clk falls where the
+    modulator clears y as it takes its reset (None where no record at the corner holds such a change)."""
     corners = {}
     for window in windows:
         if window["y_delays"] is None:
             continue
-        low, high, changes, records = corners.get(window["corner"], (math.inf, -math.inf, 0, 0))
-        corners[window["corner"]] = (min(low, *window["y_delays"]), max(high, *window["y_delays"]),
-                                     changes + len(window["y_delays"]), records + 1)
+        corner = corners.setdefault(window["corner"], {"run": None, "reset": None})
+        for arc, delays in zip(("run", "reset"), window["y_delays"]):
+            if not delays:
+                continue
+            low, high, changes, records = corner[arc] or (math.inf, -math.inf, 0, 0)
+            corner[arc] = (min(low, *delays), max(high, *delays), changes + len(delays), records + 1)
     return corners
 
 
@@ -328,9 +333,14 @@ def main(argv=None):
     for window in windows:
         print(f"count {window['corner']} window {window['window']}: {window['count']} against "
               f"{window['ideal']:g}" + ("" if window["running"] is not None else " (no record, end point only)"))
-    for corner, (low, high, changes, records) in y_delay_by_corner(windows).items():
-        print(f"y after clk rises at {corner}: {low * 1e9:.1f} to {high * 1e9:.1f} ns "
-              f"({changes} changes of y in {records} window records)")
+    for corner, arcs in y_delay_by_corner(windows).items():
+        for arc, edge in (("run", "rises"), ("reset", "falls, clearing y as the modulator takes its reset,")):
+            if arcs[arc] is None:
+                print(f"y after clk {edge} at {corner}: no such change in the records")
+                continue
+            low, high, changes, records = arcs[arc]
+            print(f"y after clk {edge} at {corner}: {low * 1e9:.1f} to {high * 1e9:.1f} ns "
+                  f"({changes} changes of y in {records} window records)")
     for name in ("model_spectrum.png", "model_sndr.png", "count_windows.png"):
         print(f"wrote {arguments.out / name}")
     return 0

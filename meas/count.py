@@ -1,6 +1,7 @@
 """Count bench: ones counts of the sequencer's windows, checked against y counted from the waveforms."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -49,22 +50,33 @@ def last_run(data):
 
 
 def y_delays(data):
-    """Time from each rising crossing of clk to each change of y that follows it, in seconds.
+    """Delays of y's changes in a one-window record, in seconds: (run, reset).
 
-    Every change of y (v(yd) crossing vddd/2 either way) after the last release of mod_rst is
-    taken, each against the last rising crossing of clk before it.
+    run: each change of y (v(yd) crossing vddd/2 either way) after the last release of mod_rst,
+    from the last rising crossing of clk before it, up to the clk fall at which the modulator
+    takes mod_rst again. reset: each change after that fall, from the last falling crossing of clk
+    before it (the modulator clears y when it takes its reset). The run must hold a change; the
+    reset may hold none.
     """
     time, threshold, clock, release = last_run(data)
+    falls = falling_edges(time, wrdata.column(data, "v(clk)"), threshold)
+    again = [edge for edge in rising_edges(time, wrdata.column(data, "v(mod_rst)"), threshold) if edge > release]
+    taken = min([edge for edge in falls if again and edge > again[0]], default=math.inf)
     y = wrdata.column(data, "v(yd)")
     changes = sorted(edge for edge in rising_edges(time, y, threshold) + falling_edges(time, y, threshold)
                      if edge > release)
-    if not changes:
+    run = [change for change in changes if change < taken]
+    if not run:
         raise wrdata.DataError("y does not change after the release of mod_rst")
+    return _since(run, clock, "rising"), _since([change for change in changes if change >= taken], falls, "falling")
+
+
+def _since(changes, edges, kind):
     delays = []
     for change in changes:
-        before = [edge for edge in clock if edge < change]
+        before = [edge for edge in edges if edge < change]
         if not before:
-            raise wrdata.DataError(f"y changes at {change:g} s with no rising clk before it")
+            raise wrdata.DataError(f"y changes at {change:g} s with no {kind} clk before it")
         delays.append(change - before[-1])
     return delays
 

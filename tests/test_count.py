@@ -137,33 +137,46 @@ def test_no_valid_fails(tmp_path):
         count.windows(wrdata.read(path), {0: 0.0})
 
 
-def y_record(tmp_path, y_late, name="y.txt"):
+def y_record(tmp_path, y_late, name="y.txt", ones=range(13, 141, 3), reset=None):
     path = tmp_path / name
-    records.count_record(path, [window(0, 10, range(13, 141, 3))], y_late=y_late)
+    records.count_record(path, [window(0, 10, ones)], y_late=y_late, reset=reset)
     return wrdata.read(path)
 
 
 def test_y_delay_known_answer(tmp_path):
     # y's edge starts 14 ns after the clk edge crosses vddd/2 and crosses it EDGE/2 later
-    delays = count.y_delays(y_record(tmp_path, lambda k: 14e-9))
-    assert len(delays) == 2 * len(range(13, 141, 3))
-    assert min(delays) == pytest.approx(14e-9 + records.EDGE / 2, abs=1e-12)
-    assert max(delays) == pytest.approx(14e-9 + records.EDGE / 2, abs=1e-12)
+    run, reset = count.y_delays(y_record(tmp_path, lambda k: 14e-9))
+    assert len(run) == 2 * len(range(13, 141, 3)) and reset == []
+    assert min(run) == pytest.approx(14e-9 + records.EDGE / 2, abs=1e-12)
+    assert max(run) == pytest.approx(14e-9 + records.EDGE / 2, abs=1e-12)
 
 
 def test_y_delay_from_rising_clk_not_falling(tmp_path):
     # 2.1 us after clk rises is 0.1 us after it falls: still counted from the rising edge
-    delays = count.y_delays(y_record(tmp_path, lambda k: 2.1e-6))
-    assert min(delays) == pytest.approx(2.1e-6 + records.EDGE / 2, abs=1e-12)
+    run, _ = count.y_delays(y_record(tmp_path, lambda k: 2.1e-6))
+    assert min(run) == pytest.approx(2.1e-6 + records.EDGE / 2, abs=1e-12)
 
 
 @pytest.mark.parametrize("early_first", [True, False])
 def test_y_delay_spread_in_both_orders(tmp_path, early_first):
     def late(k):
         return 10e-9 if (k % 2 == 0) == early_first else 30e-9
-    delays = count.y_delays(y_record(tmp_path, late, f"y{early_first}.txt"))
-    assert min(delays) == pytest.approx(10e-9 + records.EDGE / 2, abs=1e-12)
-    assert max(delays) == pytest.approx(30e-9 + records.EDGE / 2, abs=1e-12)
+    run, _ = count.y_delays(y_record(tmp_path, late, f"y{early_first}.txt"))
+    assert min(run) == pytest.approx(10e-9 + records.EDGE / 2, abs=1e-12)
+    assert max(run) == pytest.approx(30e-9 + records.EDGE / 2, abs=1e-12)
+
+
+def test_y_cleared_by_reset_is_timed_from_clk_falling(tmp_path):
+    # mod_rst set again 0.3 us after posedge 142 and taken at that period's clk fall; y rises 0.5 us
+    # after posedge 142 (after mod_rst rose, before the fall: still a decision) and is cleared 7 ns
+    # after the fall
+    data = y_record(tmp_path, lambda k: 0.5e-6 if k == 142 else 14e-9, ones=[*range(13, 141, 3), 143, 144],
+                    reset=(142, 7e-9))
+    run, reset = count.y_delays(data)
+    assert reset == [pytest.approx(7e-9 + records.EDGE / 2, abs=1e-12)]
+    assert max(run) == pytest.approx(0.5e-6 + records.EDGE / 2, abs=1e-12)
+    assert min(run) == pytest.approx(14e-9 + records.EDGE / 2, abs=1e-12)
+    assert len(run) == 2 * len(range(13, 141, 3)) + 1
 
 
 def test_y_delay_needs_a_release_and_a_change(tmp_path):

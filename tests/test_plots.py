@@ -87,21 +87,25 @@ def test_record_must_agree_with_post_log(tmp_path):
 
 def test_y_delays_by_corner_from_records(tmp_path):
     # window 1 records at tt (y 14 ns after the clk edge starts, crossing 2.5 ns later) and at fast
-    # (30 ns for the rise after posedge 12, 10 ns for the fall after posedge 110), and a slow run with
-    # no record, which gives no figure
+    # (30 ns for the rise after posedge 12, 10 ns for the fall after posedge 110, and mod_rst set
+    # again after posedge 130 with y, high again from posedge 130, cleared 7 ns after that clk fall),
+    # and a slow run with no record, which gives no figure
     text = "window 1: sequencer count 98, counted in ngspice 98, ideal 96\nerr_counts = 2\nidd_ua = 69.5\n"
     window = {"number": 1, "release": 10, "ones": set(range(13, 13 + 98)), "count": 98, "valid": 141}
     records.count_record(window_run(tmp_path, "tt_window_1.0", text) / "count.txt", [window],
                          y_late=lambda k: 14e-9)
+    window = {**window, "ones": window["ones"] | {131, 132}}
     records.count_record(window_run(tmp_path, "fast_window_1.0", text) / "count.txt", [window],
-                         y_late=lambda k: 10e-9 if k > 50 else 30e-9)
+                         y_late=lambda k: 10e-9 if k > 50 else 30e-9, reset=(130, 7e-9))
     window_run(tmp_path, "slow_window_1.0", text)
     corners = plots.y_delay_by_corner(plots.count_windows(tmp_path))
     assert sorted(corners) == ["fast", "tt"]
-    assert corners["tt"][:2] == pytest.approx((16.5e-9, 16.5e-9), abs=1e-12)
-    assert corners["fast"][:2] == pytest.approx((12.5e-9, 32.5e-9), abs=1e-12)
-    # y rises after posedge 12 and falls after posedge 110
-    assert corners["tt"][2:] == (2, 1)
+    assert corners["tt"]["run"][:2] == pytest.approx((16.5e-9, 16.5e-9), abs=1e-12)
+    assert corners["fast"]["run"][:2] == pytest.approx((12.5e-9, 32.5e-9), abs=1e-12)
+    # y rises after posedge 12 and falls after posedge 110; at fast it rises again after posedge 130
+    assert corners["tt"]["run"][2:] == (2, 1) and corners["fast"]["run"][2:] == (3, 1)
+    assert corners["tt"]["reset"] is None
+    assert corners["fast"]["reset"] == (pytest.approx(9.5e-9, abs=1e-12), pytest.approx(9.5e-9, abs=1e-12), 1, 1)
 
 
 def test_parameters_read(tmp_path):

@@ -13,7 +13,8 @@ def write(path, columns):
             out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e-6, asked=None, y_late=None):
+def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e-6, asked=None, y_late=None,
+                 reset=None):
     """A count-bench record.
 
     windows: list of dicts with keys release (posedge index k at which mod_rst is dropped),
@@ -22,6 +23,8 @@ def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e
     selects (v(wsel)); by default the first window's number.
     Digital outputs change `late` after a posedge; y is sampled at the posedges. y_late(k), where
     given, is when y changes after posedge k instead (its edge crosses vddd/2 EDGE/2 later).
+    reset = (k, delay), where given, sets mod_rst again after posedge k until the end, and y is
+    cleared `delay` after the clk fall of that period (crossing vddd/2 EDGE/2 later).
     """
     clocks = clocks or max(window["valid"] for window in windows) + 4
     high_y = set().union(*(window["ones"] for window in windows))
@@ -33,7 +36,7 @@ def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e
 
     def state(k):
         """Outputs held from just after posedge k to just after posedge k+1."""
-        rst = any(w["release"] - 8 <= k < w["release"] for w in windows)
+        rst = any(w["release"] - 8 <= k < w["release"] for w in windows) or (reset is not None and k >= reset[0])
         shown = [w for w in windows if w["valid"] <= k]
         last = shown[-1] if shown else {"count": 0, "number": 0}
         valid = any(w["valid"] == k for w in windows)
@@ -45,6 +48,9 @@ def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e
         points = sorted({start - EDGE / 2, start + EDGE / 2, start + late, start + late + EDGE,
                          start + late_y, start + late_y + EDGE,
                          start + PERIOD / 2 - EDGE / 2, start + PERIOD / 2 + EDGE / 2})
+        if reset is not None and k == reset[0]:
+            points = sorted({*points, start + PERIOD / 2 + reset[1], start + PERIOD / 2 + reset[1] + EDGE})
+        cleared = None if reset is None else reset[0] * PERIOD + PERIOD / 2 + reset[1] + EDGE
         for when in points:
             if when < 0:
                 continue
@@ -57,6 +63,8 @@ def count_record(path, windows, vddd=1.2, clocks=None, supply_ua=50.0, late=0.3e
             rst, valid, count, number = state(k if settled else k - 1)
             # y as sampled at posedge k was set after posedge k-1
             y = 1.0 if (k + (1 if phase >= late_y + EDGE - 1e-15 else 0)) in high_y else 0.0
+            if cleared is not None and when >= cleared - 1e-15:
+                y = 0.0
             times.append(when)
             columns["v(clk)"].append(clk * vddd)
             columns["v(vddd)"].append(vddd)

@@ -106,9 +106,9 @@ sign-off calls such a mixed run "on the schematic". Rows marked stretch are prin
 | startup, bias current 100 µs after VDD ramps of 1 µs and 1 ms | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | CI at a572d13 | met |
 | seq_bench, failed checks of the sequencer's bench | 0 | 0 | no analog corner | RTL in Icarus | CI at a572d13 | met |
 | seq_reset, unknown outputs after reset | 0 | 0 | no analog corner | RTL in Icarus | CI at a572d13 | met |
-| flow_setup, worst setup slack | ≥ 0 ns | 1898.1 ns (slow) | slow and fast Liberty, 5 % derate | routed | CI at a572d13 | met |
-| flow_hold, worst hold slack | ≥ 0 ns | 0.126 ns fast (0.373 ns slow) | slow and fast Liberty, 5 % derate | routed | CI at a572d13 | met |
-| flow_drc, routing and DRC violations | 0 | 0 (the KLayout density rules are reported apart, see Sequencer) | slow and fast Liberty | routed | CI at a572d13 | met |
+| flow_setup, worst setup slack | ≥ 0 ns | 1898.1 ns (slow) | slow and fast Liberty, 5 % derate | routed | CI at 1f0c552 | met |
+| flow_hold, worst hold slack | ≥ 0 ns | 0.126 ns fast (0.373 ns slow) | slow and fast Liberty, 5 % derate | routed | CI at 1f0c552 | met |
+| flow_drc, routing and DRC violations | 0 | 0 (the KLayout density rules are reported apart, see Sequencer) | slow and fast Liberty | routed | CI at 1f0c552 | met |
 
 The count windows run the whole modulator as transistors with the sequencer in `d_cosim`, one window a run,
 from a VDD ramp. In every window of CI at a572d13 the sequencer's count equalled y counted in ngspice over
@@ -205,13 +205,24 @@ the release uses y = 0.
 | constraint | value |
 |---|---|
 | clock period | 4 µs, with 1 ns of setup uncertainty and 0.05 ns of hold uncertainty |
-| y, rst_n, start, first | valid from 20 ns to 1 µs after clk rises |
+| y | valid from 5 ns to 1 µs after clk rises |
+| rst_n, start, first | valid from 20 ns to 1 µs after clk rises |
 | mod_rst, tm | settled 100 ns before clk falls |
 | count, win, valid, done | sampled by the tester 1 µs before the next rising edge of clk |
 | derate | 5 % early and late on cell and net delays |
 
-With the 10 ns delay cell in the comparator's strobe path, y reaches the sequencer 25 to 47 ns after clk
-rises, inside its window (Design failures, section Clocks, comparator and level shifters).
+While the modulator runs, y changes 14.2 to 14.9 ns after clk rises at tt, 14.9 to 15.9 ns at slow and 13.7
+to 14.3 ns at fast. These are every change of y after the release of mod_rst in the ten count windows of CI
+at 1f0c552 (whole modulator, int1 core from its extracted layout, the other blocks schematics; clk from
+1 kΩ with 5 ns edges at vddd, y loaded with 20 fF), 709 changes in all, printed from their waveform
+records by `make datasheet` (docs/plots.py with `meas.count.y_delays`). The crossings are not run; the
+earliest change is expected with fast transistors, cold and at 3.6 V, below the fast corner's (85 °C).
+y's minimum of 5 ns leaves room for it, and the flow times y's hold against that 5 ns at the sequencer's clk pin: where clk reaches
+the modulator before the sequencer, that skew plus 5 ns must stay below y's earliest change.
+
+When the modulator takes `mod_rst` at a falling edge of clk, it clears y to 0 shortly after that edge
+(6.6 to 9.9 ns after clk falls over tt, slow and fast, in the six of those windows where y was 1 then), so
+y then changes outside the window above. The sequencer does not count y in reset.
 
 The sequencer goes through the stock OpenROAD flow of the kit with `sg13g2` standard cells, timed at the slow
 (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners in one run. Its slacks and violations are in the

@@ -129,6 +129,16 @@ release before ph2 crossed the NOR's threshold. The latch is now opened from ph2
 **y reached the sequencer 19.8 ns after clk at the fast corner,** below its 20 ns minimum input delay, and
 phc rose about 1 ns before ph2 reached 10 %. A 10 ns delay cell in the phc path moved y to 25 to 47 ns.
 
+**The sequencer's SDC kept y's 20 ns minimum after that delay cell was gone.** When clkgen's RC delay cells
+became long-channel inverters, the strobe's delay Xpc2 became a `clkgen_dly` of about 5 ns, and y changed
+14.2 to 14.9 ns after clk rose at tt (14.9 to 15.9 slow, 13.7 to 14.3 fast; count windows of CI at
+1f0c552). The datasheet, the SDC and the comment at Xpc2 kept the old figure, and no bench measured y's
+delay, so the flow timed y's hold against a minimum the modulator does not give. y now has its own 5 ns
+minimum input delay, below the earliest change with room for the fast, cold, 3.6 V crossing that CI does
+not run, and `make datasheet` prints y's delay from the count windows' records (`meas.count.y_delays`).
+Those records also show y cleared 6.6 to 9.9 ns after the clk fall at which the modulator takes its reset,
+which the datasheet now states.
+
 **The comparator repeated its last decision at ±1 mV.** The SR latch's NAND inputs loaded the StrongARM
 outputs with a gate capacitance that depended on the latch state. Each output now has two buffer inverters.
 
