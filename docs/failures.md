@@ -203,7 +203,13 @@ slow, 99.4 to 99.5 at fast). The cost of a window, from each run's `rusage`:
 (the analysis times are of ten runs sharing 8 cores; the design review measured 2335 to 2445 s with eight at
 once). The whole `.ci/run` took 95 min 52 s of wall time and 617 min of CPU on 8 cores, with about one more
 core of other runs on the machine for its first hour; with the default of eight processes the ten windows
-ran in two waves and CI would have passed 100 minutes, so `.ci/run` gives `signoff run` ten. That is about 50 minutes of a shared core a window, against the 20 that the cost target asks: the
+ran in two waves and CI would have passed 100 minutes, so `.ci/run` gave `signoff run` ten.
+Later, with the model bench and three faults in, CI on clean clones of 1f0c552 and 0de3b34 here ran
+its rows for 78 minutes (count windows 60 to 62 minutes each) and then the faults, each with a third
+of the ten processes: the CDS fault's 90 offset samples ran three at a time, 41 of them in the first
+17 minutes, which puts the whole CI at about 115 minutes; both runs were stopped in that tail or before
+it. `.ci/run` now gives `signoff run` 24, so the faults get eight each, and the count bench's time-out
+is 110 minutes for windows that share the cores with the other benches. That is about 50 minutes of a shared core a window, against the 20 that the cost target asks: the
 `run-time` row of `signoff/pending`. Where the points go, from the accepted points of tt window 1 between
 100 and 500 µs: 1028 a clock, of which 368 lie within 50 ns after clk rises and 409 within 50 ns after it
 falls (median step 53 and 68 ps there), and 166 are the 18 ns limit through the quiet stretches; a quarter
