@@ -47,7 +47,7 @@ not met or not built stands in `signoff/pending` with its reason.
 | pm_cmfb (both OTAs, each phase) | ≥ 45° | 86.0° tt, 86.0° slow, 86.0° fast (lowest of four) | tt, slow, fast | schematic | CI at a572d13 |
 | startup (ramps of 1 µs and 1 ms) | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | CI at a572d13 |
 | seq_bench, seq_reset | 0 | met: 0 failed checks of 272, 0 unknown output bits after reset | none (Icarus) | RTL with the ideal model | CI at a572d13 |
-| flow_setup, flow_hold, flow_drc | ≥ 0 ns, 0 | met: setup slack 1898.1 ns (slow), hold slack 0.126 ns (fast; 0.373 ns slow), 0 violations; the 15 KLayout density rules, which a block alone can not meet before chip fill, are printed apart | slow and fast Liberty, 5 % derate | routed (stock OpenROAD flow) | CI at 1f0c552 (SDC with y's 5 ns minimum) |
+| flow_setup, flow_hold, flow_drc | ≥ 0 ns, 0 | met: setup slack 1898.1 ns (slow), hold slack 0.126 ns (fast; 0.373 ns slow), 0 violations; the 15 KLayout density rules, which a block alone can not meet before chip fill, are printed apart | slow and fast Liberty, 5 % derate | routed (stock OpenROAD flow) | CI at d7bb377 (SDC with y's 5 ns minimum) |
 
 Each count window's sequencer count equals y counted in ngspice over the same decisions. A window costs
 about 205,000 time points and 2900 to 3000 s of a shared core (docs/failures.md), against the 20 minutes

@@ -80,9 +80,10 @@ these circuits (see Pending).
 
 ## Performance
 
-Every figure in the table below comes from one run, CI's `.ci/run` on a clean clone of a572d13
-(`signoff run -j 10`; its report and spec/values.csv are the record), on the circuits, RTL and model of
-this document.
+Every figure in the table below comes from CI's `.ci/run` on a clean clone of a572d13 (`signoff run -j 10`;
+its report and spec/values.csv are the record), on the circuits, RTL and model of this document, except
+the flow rows, which come from the same run on a clean clone of d7bb377, whose SDC gives y its 5 ns
+minimum.
 
 
 The view says what was simulated. "Extracted int1 core" means that the int1_cds core (OTA, CDS network,
@@ -106,9 +107,9 @@ sign-off calls such a mixed run "on the schematic". Rows marked stretch are prin
 | startup, bias current 100 µs after VDD ramps of 1 µs and 1 ms | ≥ 0.25 µA | 1.06 µA tt, 0.70 µA slow, 1.52 µA fast | tt, slow, fast | schematic | CI at a572d13 | met |
 | seq_bench, failed checks of the sequencer's bench | 0 | 0 | no analog corner | RTL in Icarus | CI at a572d13 | met |
 | seq_reset, unknown outputs after reset | 0 | 0 | no analog corner | RTL in Icarus | CI at a572d13 | met |
-| flow_setup, worst setup slack | ≥ 0 ns | 1898.1 ns (slow) | slow and fast Liberty, 5 % derate | routed | CI at 1f0c552 | met |
-| flow_hold, worst hold slack | ≥ 0 ns | 0.126 ns fast (0.373 ns slow) | slow and fast Liberty, 5 % derate | routed | CI at 1f0c552 | met |
-| flow_drc, routing and DRC violations | 0 | 0 (the KLayout density rules are reported apart, see Sequencer) | slow and fast Liberty | routed | CI at 1f0c552 | met |
+| flow_setup, worst setup slack | ≥ 0 ns | 1898.1 ns (slow) | slow and fast Liberty, 5 % derate | routed | CI at d7bb377 | met |
+| flow_hold, worst hold slack | ≥ 0 ns | 0.126 ns fast (0.373 ns slow) | slow and fast Liberty, 5 % derate | routed | CI at d7bb377 | met |
+| flow_drc, routing and DRC violations | 0 | 0 (the KLayout density rules are reported apart, see Sequencer) | slow and fast Liberty | routed | CI at d7bb377 | met |
 
 The count windows run the whole modulator as transistors with the sequencer in `d_cosim`, one window a run,
 from a VDD ramp. In every window of CI at a572d13 the sequencer's count equalled y counted in ngspice over
@@ -213,7 +214,7 @@ the release uses y = 0.
 
 While the modulator runs, y changes 14.2 to 14.9 ns after clk rises at tt, 14.9 to 15.9 ns at slow and 13.7
 to 14.3 ns at fast. These are every change of y after the release of mod_rst in the ten count windows of CI
-at 1f0c552 (whole modulator, int1 core from its extracted layout, the other blocks schematics; clk from
+at d7bb377 (whole modulator, int1 core from its extracted layout, the other blocks schematics; clk from
 1 kΩ with 5 ns edges at vddd, y loaded with 20 fF), 709 changes in all, printed from their waveform
 records by `make datasheet` (docs/plots.py with `meas.count.y_delays`). The crossings are not run; the
 earliest change is expected with fast transistors, cold and at 3.6 V, below the fast corner's (85 °C).

@@ -132,7 +132,7 @@ phc rose about 1 ns before ph2 reached 10 %. A 10 ns delay cell in the phc path 
 **The sequencer's SDC kept y's 20 ns minimum after that delay cell was gone.** When clkgen's RC delay cells
 became long-channel inverters, the strobe's delay Xpc2 became a `clkgen_dly` of about 5 ns, and y changed
 14.2 to 14.9 ns after clk rose at tt (14.9 to 15.9 slow, 13.7 to 14.3 fast; count windows of CI at
-1f0c552). The datasheet, the SDC and the comment at Xpc2 kept the old figure, and no bench measured y's
+d7bb377; the same at 1f0c552). The datasheet, the SDC and the comment at Xpc2 kept the old figure, and no bench measured y's
 delay, so the flow timed y's hold against a minimum the modulator does not give. y now has its own 5 ns
 minimum input delay, below the earliest change with room for the fast, cold, 3.6 V crossing that CI does
 not run, and `make datasheet` prints y's delay from the count windows' records (`meas.count.y_delays`).
@@ -204,12 +204,18 @@ slow, 99.4 to 99.5 at fast). The cost of a window, from each run's `rusage`:
 once). The whole `.ci/run` took 95 min 52 s of wall time and 617 min of CPU on 8 cores, with about one more
 core of other runs on the machine for its first hour; with the default of eight processes the ten windows
 ran in two waves and CI would have passed 100 minutes, so `.ci/run` gave `signoff run` ten.
-Later, with the model bench and three faults in, CI on clean clones of 1f0c552 and 0de3b34 here ran
-its rows for 78 minutes (count windows 60 to 62 minutes each) and then the faults, each with a third
-of the ten processes: the CDS fault's 90 offset samples ran three at a time, 41 of them in the first
-17 minutes, which puts the whole CI at about 115 minutes; both runs were stopped in that tail or before
-it. `.ci/run` now gives `signoff run` 24, so the faults get eight each, and the count bench's time-out
-is 110 minutes for windows that share the cores with the other benches. That is about 50 minutes of a shared core a window, against the 20 that the cost target asks: the
+Later, with the model bench and three faults in, CI on a clean clone of 1f0c552 here ran its rows for
+78 minutes (count windows about 60 minutes each) and then the faults, each with a third of the ten
+processes: the CDS fault's 90 offset samples ran three at a time, 41 of them in the first 17 minutes,
+which puts the whole CI at about 115 minutes (the run was stopped in that tail). One attempt at
+`signoff run -j 24` (d7bb377, with the count windows' time-out raised to 110 minutes) gave the faults
+eight processes each and cut them to 20.5 minutes, but the rows took 98.5 minutes (count windows 77
+minutes each, with over 53 minutes of CPU each by `ps` 73 minutes in, against at most 48 with ten
+processes), and the whole
+CI took 121.8 minutes, green. `.ci/run` keeps ten. About 800 core-minutes of work (ten count windows of
+50 to 55 and 180 offset samples of about 75 s each, the CDS fault's 90 among them) leave CI above 100
+minutes on 8 cores until a count window or an offset sample costs less. A window's 50 minutes of a shared
+core are against the 20 that the cost target asks: the
 `run-time` row of `signoff/pending`. Where the points go, from the accepted points of tt window 1 between
 100 and 500 µs: 1028 a clock, of which 368 lie within 50 ns after clk rises and 409 within 50 ns after it
 falls (median step 53 and 68 ps there), and 166 are the 18 ns limit through the quiet stretches; a quarter

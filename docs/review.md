@@ -47,4 +47,4 @@ row names the extracted int1 core (drawn by layout/int1_cds.py, extracted by sig
 | R3-3 | every count window stopped at 126 µs with 'timestep too small' | an 18 ns step limit in benches/count.sp, the time it needs, every window judged in CI | count_tt, count and idd in CI's `signoff run`; a window's minutes, points, rejected points and iterations in docs/failures.md | met: CI on a clean clone of 0db10c0, every window to its count on the extracted core (tt 64, 97, 32, 80 against 64, 96, 32, 80; slow 64, 97, 33; fast 64, 97, 32), idd 69.5 to 69.6 µA at tt; about 205,000 points, a quarter rejected, and 2900 to 3000 s of a shared core a window (docs/failures.md); the cost target of 20 minutes is not met (signoff/pending: run-time) |
 | R3-4 | the README's figures did not name their run and view | every figure names its run and view; a judged row's figure is CI's | the README read against the last CI report | the README's table names the run and view of each figure (this commit) |
 | R3-5 | `make main` printed no count | `make main` runs the four tt windows and prints their counts against the ideal | `make main` on a clean clone, quoted in the README | the four tt windows print their counts against the ideal (CI's runs of the same bench, quoted in the README); `make main` itself was not run on a clean clone of this commit |
-| R3-6 | y changes from 13.7 ns after clk; SDC and datasheet said 20 ns | own 5 ns minimum for y | y's delay from CI's count records (`make datasheet`); flow_hold | CI at 1f0c552: hold slack 0.126 ns |
+| R3-6 | y changes from 13.7 ns after clk; SDC and datasheet said 20 ns | own 5 ns minimum for y | y's delay from CI's count records (`make datasheet`); flow_hold | CI at d7bb377: hold slack 0.126 ns |
