@@ -82,7 +82,7 @@ these circuits (see Pending).
 
 Every figure in the table below comes from CI's `.ci/run` on a clean clone of a572d13 (`signoff run -j 10`;
 its report and spec/values.csv are the record), on the circuits, RTL and model of this document, except
-the flow rows, which come from the same run on a clean clone of d7bb377, whose SDC gives y its 5 ns
+the flow rows, which come from `.ci/run` on a clean clone of d7bb377 (`signoff run -j 24`), whose SDC gives y its 5 ns
 minimum.
 
 
