@@ -83,7 +83,9 @@ XCln lbn vcm cap_cmim w=25.8u l=25.8u
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(ph1) v(rst_r)
-tran 10n 127u 0 10n
+* to the 16th phi1 sample after the release (meas/offset.py, cycles 4 to 15); a run
+* of 127 us is the same up to 96 us, as the step sequence does not look ahead
+tran 10n 96u 0 10n
 rusage all
 let x1 = v(o1p) - v(o1n)
 let ph1 = v(ph1)

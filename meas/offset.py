@@ -10,7 +10,9 @@ from meas.wrdata import DataError
 
 CINT_OVER_CIN = 5.0        # Cint1 = 20 Cu, Cin1 = 4 Cu
 SAMPLE_DELAY = 1.75e-6     # after the rising edge of ph1, late in the held phase
-FIRST, LAST = 4, 20        # cycles after release whose means are compared
+FIRST, LAST = 4, 12        # cycles after release whose means are compared: on 87 runs of the
+                           # bench to cycle 23 the offset from cycles 4 and 12 lay within
+                           # 0.010 mV of that from 4 and 20 (rms 0.0025, mean 0.0001)
 PERIOD = 4                 # clocks of the DAC pattern 0110, over which x1 returns
 
 

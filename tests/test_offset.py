@@ -67,7 +67,11 @@ def test_pattern_mean_needs_samples():
 
 def test_too_few_cycles(tmp_path):
     with pytest.raises(DataError):
-        vos_of(write_record(tmp_path / "f.txt", 0.0, cycles=20))
+        vos_of(write_record(tmp_path / "f.txt", 0.0, cycles=15))
+
+
+def test_just_enough_cycles(tmp_path):
+    assert vos_of(write_record(tmp_path / "e.txt", 20e-6, cycles=16)) == pytest.approx(0.1, rel=1e-3)
 
 
 def test_no_release(tmp_path):

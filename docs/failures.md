@@ -269,6 +269,59 @@ in spice/ and layout/ are kept as they are, since with them all ten windows run 
 landing after it). The redraw and the clock generator wait on branches for a count bench that recovers
 from such a point.
 
+**CI ran past its 7200 s** (bc66384; `run-time` in `signoff/pending`). In the CI that judged bc66384,
+nine of the ten count windows gave no value (ngspice had not finished after the bench's 75 minutes), and the run was stopped in the faults at 7200 s. On that machine the tests took
+18.9 s and int1_core's spec 61 s, against 7.4 s and 33 s on an idle 8-core machine here, so a window
+that takes about 40 minutes of a core here can take 70 minutes or more there. The count bench's cost is
+not cut (the options in the next note stop windows), so the rest was: the offset bench now runs to
+96 µs instead of 127 µs and meas/offset.py compares the means from cycles 4 and 12 after the release
+instead of 4 and 20. Up to 96 µs the record is the same to the last digit (tt sample 1: the first
+16,791 lines of a 127 µs run and of a 96 µs run are equal), so the shorter run meets no new stop; on 87
+runs of the 127 µs bench (tt, slow and fast, 100 ns step limit) the offset from cycles 4 and 12 lay
+within 0.010 mV of that from cycles 4 and 20 (rms 0.0025 mV, mean 0.0001 mV); cycles 2 and 10 gave a
+mean shift of −0.005 mV and cycles 0 and 8 a shift of −2.6 mV (the release transient), so cycle 4
+stays the first. CI gives `signoff run` sixteen processes, so that the CDS fault's 90 offset runs go
+five at a time instead of three, and the count windows' time-out is 110 minutes. Three attempts at a
+cheaper offset run, each on the 90 runs of the row (`signoff sim ... offset --samples 30`), stopped in the
+supply ramp and were not taken:
+
+| change to benches/offset.sp | points, tt sample | result |
+|---|---|---|
+| step limit 100 ns instead of 10 ns | 12,200 instead of 22,200 | offsets within 0.004 mV of a 3 ns limit's (8 tt, 4 slow, 4 fast samples), but 3 of 90 runs stopped at 0.35 to 0.41 µs, 'trouble with node ph1' |
+| the same with a corner every 10 ns, then every 5 ns, until 1.5 µs | | 1 of 90 stopped each time (0.249 and 0.364 µs) |
+| the same without corners, each input that starts high made VDD less its complement | | 4 of 90 stopped (0.37 to 0.41 µs) |
+
+**What a stop is: one Newton step thousands of volts wide, then a NaN that every retry starts from**
+(not solved; `count-stops`). A copy of the count bench with trapezoidal integration and KLU stops at slow,
+window 1, at 30.0136 µs (13.6 ns after posedge 7) on the circuits as committed, in about three minutes. In
+diagnostic runs of that copy (a small library loaded into ngspice that turns the first invalid
+floating-point operation into a trap, and gdb reading ngspice's memory there; neither is part of the
+project) the first invalid operation is a `log` of −1.35 inside the kit's psp103.osdi, evaluating
+`xdut.xup_rst.xmp1` (the pull-up of ls_up on rst). The Newton iterate being evaluated (t = 30.0143 µs, a
+0.7 ns step) held the clock generator's reset-retiming latches at hundreds to 20,000 V (am 3797 V, the
+inner node of xas −20141 V, rr −440 V), ls_up's n1 at −6768 V, rst_h at 8533 V and mod_rst at 38 V: 535
+of the 3903 unknowns lay outside ±4 V, one step after an accepted point on the rails. PSP103 has no
+`$limit`, so nothing bounds a Newton step on a latch that is flipping; far enough out, PSP returns a NaN,
+and every retry at a smaller step starts from that NaN iterate, since ngspice's OSDI devices read their
+voltages from the last iterate, so each try fails down to 2e-20 s ('cause unrecorded'). A change of
+option or circuit moves where a large step meets a flipping latch, which is why the stops come and go
+with any change. Options tried for the run-time on the circuits as committed (copies of the count bench,
+ngspice on decks from `signoff sim`, other load on the machine):
+
+| change | run | result |
+|---|---|---|
+| KLU instead of SPARSE | tt window 1 to 94 µs | the same 31,066 points, 8 to 15 % less time |
+| KLU | the ten windows | fast window 2 stopped at 408.006 µs (6 ns after clk fell); runs stopped at 35 minutes |
+| KLU, step limit 36 ns | tt window 1 to 94 µs | 29,183 points (−6 %), 14 % less time |
+| KLU, step limit 36 ns | the ten windows | slow windows 0, 1 and 2 stopped at 3.60948 µs in the ramp |
+| trapezoidal | tt window 1 to 94 µs | 23,462 points (−24 %), 16 % less time |
+| trapezoidal, KLU | the ten windows | tt window 0 stopped at 36.0071 µs, slow windows 1 and 2 at 30.0136 µs |
+| `set xtrtol=2`; with KLU; `set xtrtol=3` with KLU | tt window 1 | stopped at 36.0072, 2.03 and 32.0142 µs |
+| reltol 2e-3; chgtol 1e-13 | tt window 1 | stopped at 2.465 and 34.0084 µs |
+| abstol 1e-10; vntol 1e-4; itl4 40 or 100; gear maxord 3 | tt window 1 or slow window 1 | no fewer points, or the same stop |
+
+So the count bench keeps gear, SPARSE, reltol 1e-3 and the 18 ns limit, with which all ten windows run.
+
 **int2 sampled o1 while int1 was open loop.** The first cut's int2 opened its top-plate switches on ph1,
 the same edge on which int1's OTA loses its Chold feedback and o1 starts to move, so int2's sample depended
 on which switch opened first. int2 now samples on the bottom plate: its top plates leave vcm on ph1e and vg
