@@ -33,7 +33,7 @@ not met or not built stands in `signoff/pending` with its reason.
 
 | row | limit | figure | corners | view | run |
 |---|---|---|---|---|---|
-| offset (mean ± 3σ, 30 samples) | ±0.5 mV | missed: −1.84 to +1.88 mV tt, −1.71 to +1.72 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at a572d13 |
+| offset (mean ± 3σ, 30 samples) | ±0.5 mV | missed: −1.85 to +1.88 mV tt, −1.72 to +1.73 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at ac782de (drift from cycle 4 to 12 after the release) |
 | pm_int1 (each phase, phases held) | ≥ 55° | 93.1° / 90.2° tt, 93.0° / 90.3° slow, 93.0° / 89.9° fast | tt, slow, fast | extracted int1 core | CI at a572d13 (both configurations) |
 | settling | ≤ 0.05 % | 2.5e-4 % tt, 2.1e-4 % slow, 6.7e-4 % fast | tt, slow, fast | extracted int1 core | CI at a572d13 |
 | count_tt (windows 0 to 3) | ±2 counts | 0, +1, 0, 0 (64, 97, 32, 80 against 64, 96, 32, 80) | tt | extracted int1 core | CI at a572d13 |

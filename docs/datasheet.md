@@ -83,7 +83,8 @@ these circuits (see Pending).
 Every figure in the table below comes from CI's `.ci/run` on a clean clone of a572d13 (`signoff run -j 10`;
 its report and spec/values.csv are the record), on the circuits, RTL and model of this document, except
 the flow rows, which come from `.ci/run` on a clean clone of d7bb377 (`signoff run -j 24`), whose SDC gives y its 5 ns
-minimum.
+minimum, and the offset row, which comes from `.ci/run` on a clean clone of ac782de (`signoff run -j 16`), whose
+offset bench compares the drift from cycle 4 to cycle 12 after the release instead of 4 to 20.
 
 
 The view says what was simulated. "Extracted int1 core" means that the int1_cds core (OTA, CDS network,
@@ -92,7 +93,7 @@ sign-off calls such a mixed run "on the schematic". Rows marked stretch are prin
 
 | row | specification's limit | figure | corners | view | run | status |
 |---|---|---|---|---|---|---|
-| offset, mean ± 3σ of 30 fixed-seed mismatch samples | ±0.5 mV | −1.84 to +1.88 mV tt, −1.71 to +1.72 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at a572d13 | missed |
+| offset, mean ± 3σ of 30 fixed-seed mismatch samples | ±0.5 mV | −1.85 to +1.88 mV tt, −1.72 to +1.73 mV slow, −1.92 to +1.91 mV fast | tt, slow, fast | extracted int1 core | CI at ac782de (drift from cycle 4 to 12 after the release) | missed |
 | pm_int1, each phase with the phase held | ≥ 55° | 93.1° / 90.2° tt, 93.0° / 90.3° slow, 93.0° / 89.9° fast | tt, slow, fast | extracted int1 core | CI at a572d13 | met |
 | settling at the end of charge transfer | ≤ 0.05 % | 2.5e-4 % tt, 2.1e-4 % slow, 6.7e-4 % fast | tt, slow, fast | extracted int1 core | CI at a572d13 | met |
 | count_tt, windows 0 to 3 | ±2 counts | 0, +1, 0, 0 (64, 97, 32, 80 against 64, 96, 32, 80) | tt | extracted int1 core | CI at a572d13 | met |

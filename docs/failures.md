@@ -281,7 +281,11 @@ runs of the 127 µs bench (tt, slow and fast, 100 ns step limit) the offset from
 within 0.010 mV of that from cycles 4 and 20 (rms 0.0025 mV, mean 0.0001 mV); cycles 2 and 10 gave a
 mean shift of −0.005 mV and cycles 0 and 8 a shift of −2.6 mV (the release transient), so cycle 4
 stays the first. CI gives `signoff run` sixteen processes, so that the CDS fault's 90 offset runs go
-five at a time instead of three, and the count windows' time-out is 110 minutes. Three attempts at a
+five at a time instead of three, and the count windows' time-out is 110 minutes. `.ci/run` on a clean
+clone of ac782de here passed in 67 minutes: the spec rows 54 minutes (the count windows 2520 to 2640 s of
+a shared core each, 204,099 to 210,573 points, started after the offset runs) and the faults 11.4
+minutes; the offset figures moved by at most 0.01 mV (−1.85 to +1.88 mV tt, −1.72 to +1.73 slow, −1.92
+to +1.91 fast, against −1.84 to +1.88, −1.71 to +1.72 and −1.92 to +1.91 at a572d13). Three attempts at a
 cheaper offset run, each on the 90 runs of the row (`signoff sim ... offset --samples 30`), stopped in the
 supply ramp and were not taken:
 
